@@ -1,0 +1,214 @@
+import argparse
+import json
+import sys
+
+import numpy as np
+
+from . import raw, wave
+from .memory import BITS, PORTS, ROWS, Op, column_of, row_of
+from .wave import MeasureError
+from .worst import worst
+
+BENCHES = ("read", "pattern", "traffic")
+WORDLINE_SETTLE_NS = 0.2
+SPLIT_BITS = (0, 15)
+
+
+class Run:
+    def __init__(self, expect, plot):
+        self.expect = expect
+        self.plot = plot
+        self.period = expect["period_ns"] * 1e-9
+        self.edges = [edge * 1e-9 for edge in expect["edges_ns"]]
+        self.program = [{port: Op.parse(entry[port]) for port in PORTS}
+                        for entry in expect["program"]]
+        self.checks = {(check["port"], check["cycle"]): check for check in expect["checks"]}
+        if "time" not in plot:
+            raise MeasureError("raw file has no time vector")
+        self.time = plot["time"]
+        self.supply = float(np.median(self.vector(expect["vdd_node"])))
+        if self.supply <= 0:
+            raise MeasureError(f"supply {expect['vdd_node']} reads {self.supply:g} V")
+        self.half = self.supply / 2
+
+    def vector(self, name):
+        if name not in self.plot:
+            raise MeasureError(f"vector {name} missing from the raw file")
+        return self.plot[name]
+
+    def reads(self, port):
+        return [(cycle, ops[port]) for cycle, ops in enumerate(self.program)
+                if ops[port].kind == "read"]
+
+    def clock_edge(self, port, cycle):
+        edge = self.edges[cycle]
+        clock = self.vector("clk" + port)
+        try:
+            return wave.cross(self.time, clock, self.half, "rise",
+                              after=edge - 1e-9, before=edge + self.period / 2)
+        except MeasureError:
+            raise MeasureError(f"clk{port} does not rise in cycle {cycle}") from None
+
+    def word_at(self, port, when):
+        value = 0
+        for bit in range(BITS):
+            level = wave.value_at(self.time, self.vector(f"q{port}{bit}"), when)
+            value |= int(level > self.half) << bit
+        return value
+
+
+# FIGURES
+
+def bit_errors(run, log):
+    errors = 0
+    for check in run.expect["checks"]:
+        port = check["port"]
+        expected = int(check["word"], 16)
+        seen = run.word_at(port, check["time_ns"] * 1e-9)
+        wrong = bin(expected ^ seen).count("1")
+        if wrong:
+            errors += wrong
+            address = "-" if check["address"] is None else check["address"]
+            print(f"miss: port {port} cycle {check['cycle']} word {address} ({check['kind']}) "
+                  f"expected {expected:#06x} seen {seen:#06x}", file=log)
+    return errors
+
+
+def access(run, port):
+    delays = []
+    for cycle, op in run.reads(port):
+        now = run.checks.get((port, cycle))
+        before = run.checks.get((port, cycle - 1))
+        if now is None or before is None:
+            continue
+        changed = int(now["word"], 16) ^ int(before["word"], 16)
+        if not changed:
+            continue
+        start = run.clock_edge(port, cycle)
+        stop = now["time_ns"] * 1e-9
+        for bit in range(BITS):
+            if not (changed >> bit) & 1:
+                continue
+            edge = "rise" if (int(now["word"], 16) >> bit) & 1 else "fall"
+            output = run.vector(f"q{port}{bit}")
+            try:
+                settled = wave.cross(run.time, output, run.half, edge,
+                                     after=start, before=stop, last=True)
+            except MeasureError:
+                raise MeasureError(f"q{port}{bit} has no {edge} crossing in cycle {cycle}") from None
+            delays.append((f"q{port}{bit} cycle {cycle}", (settled - start) * 1e9))
+    if not delays:
+        raise MeasureError(f"no read on port {port} changes a Q bit")
+    return worst(delays, "max")[1]
+
+
+def split(run, latch):
+    splits = []
+    for port in PORTS:
+        for cycle, op in run.reads(port):
+            start = run.clock_edge(port, cycle)
+            enable = run.vector(f"xdut.xport{port}.sae")
+            try:
+                sense = wave.cross(run.time, enable, run.half, "rise",
+                                   after=start, before=run.edges[cycle] + run.period)
+            except MeasureError:
+                raise MeasureError(f"port {port} SAE does not rise in cycle {cycle}") from None
+            for bit in SPLIT_BITS:
+                if latch:
+                    true, bar = f"xdut.xport{port}.sn{bit}", f"xdut.xport{port}.snb{bit}"
+                else:
+                    column = column_of(op.address, bit)
+                    true, bar = f"xdut.bl{port}{column}", f"xdut.bl{port}b{column}"
+                difference = (wave.value_at(run.time, run.vector(true), sense)
+                              - wave.value_at(run.time, run.vector(bar), sense))
+                splits.append((f"{true} cycle {cycle}", abs(difference) * 1000))
+    if not splits:
+        raise MeasureError("no reads in the program")
+    return worst(splits, "min")[1]
+
+
+def energy(run, port):
+    cycles = run.expect["lone_reads"][port]
+    if not cycles:
+        raise MeasureError(f"no lone reads marked for port {port}")
+
+    # A source delivering current reads negative in ngspice.
+    power = -run.vector(f"i({run.expect['supply_source']})") * run.vector(run.expect["vdd_node"])
+    total = sum(wave.integral(run.time, power, run.edges[cycle], run.edges[cycle] + run.period)
+                for cycle in cycles)
+    per_read = total / len(cycles) * 1e12
+    if per_read <= 0:
+        raise MeasureError(f"energy per read on port {port} is {per_read:g} pJ, check the sign "
+                           f"of i({run.expect['supply_source']})")
+    return per_read
+
+
+def wordline_unselected(run):
+    peaks = []
+    for port in PORTS:
+        for cycle, ops in enumerate(run.program):
+            op = ops[port]
+            selected = row_of(op.address) if op.enabled else None
+            start = run.edges[cycle] + WORDLINE_SETTLE_NS * 1e-9
+            stop = run.edges[cycle] + run.period
+            for row in range(ROWS):
+                if row == selected:
+                    continue
+                line = f"xdut.wl{port}{row}"
+                peaks.append((f"{line} cycle {cycle}",
+                              wave.maximum(run.time, run.vector(line), start, stop)))
+    return worst(peaks, "max")[1]
+
+
+def figures(bench, run, log):
+    plan = [("bit_errors", lambda: bit_errors(run, log))]
+    if bench == "read":
+        plan += [("access_a_ns", lambda: access(run, "a")),
+                 ("access_b_ns", lambda: access(run, "b")),
+                 ("split_mv", lambda: split(run, latch=False)),
+                 ("latch_split_mv", lambda: split(run, latch=True)),
+                 ("energy_a_pj", lambda: energy(run, "a")),
+                 ("energy_b_pj", lambda: energy(run, "b"))]
+    if bench == "pattern":
+        plan += [("wl_unselected_max_v", lambda: wordline_unselected(run))]
+
+    results, failures = [], []
+    for name, measure in plan:
+        try:
+            results.append((name, measure()))
+        except (MeasureError, ValueError) as error:
+            failures.append(f"{name}: {error}")
+    return results, failures
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tavis_meas.post")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("expect")
+    parser.add_argument("rawfile")
+    args = parser.parse_args(argv)
+
+    try:
+        with open(args.expect) as handle:
+            expect = json.load(handle)
+        if expect.get("kind") != args.bench:
+            raise MeasureError(f"{args.expect} is for the {expect.get('kind')} bench, "
+                               f"not {args.bench}")
+        plot = raw.read(args.rawfile, plotname="transient")
+        run = Run(expect, plot)
+    except (OSError, ValueError, KeyError, raw.RawError, MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    results, failures = figures(args.bench, run, sys.stderr)
+    for name, value in results:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
