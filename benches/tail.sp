@@ -1,53 +1,153 @@
 Tavis sense amplifier tail dip over two sense cycles
+.include ../spice/tavis_slice.spice
 .option num_threads=1
-.param vdd=1.8
 
 * SUPPLY
 vsup vdd 0 {vdd}
 
 * CONTROL DRIVERS
-vpch pch_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 5.1n {vdd} 5.2n 0 10.1n 0 10.2n {vdd} 15.1n {vdd} 15.2n 0)
-vsel sel_in 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 2.2n 0 2.3n {vdd} 10.3n {vdd} 10.4n 0 12.2n 0 12.3n {vdd})
-vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd} 5n {vdd} 5.1n 0 12.2n 0 12.3n {vdd} 15n {vdd} 15.1n 0)
+* Two read cycles of 10 ns start at 1 ns and 11 ns, row 0 first and row 1 second. SAE follows
+* the wordline by 0.15 ns, so that ss_cold at 1.62 V still sees about 100 mV of split.
+* The wordline and mux close 0.1 ns after SAE, as they do through the timer.
+vpch pch_in 0 pwl(0 0 1n 0 1.1n {vdd} 6.3n {vdd} 6.4n 0 11n 0 11.1n {vdd} 16.3n {vdd} 16.4n 0)
+vsel sel_in 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 1.65n 0 1.75n {vdd} 11.3n {vdd} 11.4n 0 11.65n 0 11.75n {vdd})
+vwl0 wl0_in 0 pwl(0 0 1.4n 0 1.5n {vdd} 1.65n {vdd} 1.75n 0)
+vwl1 wl1_in 0 pwl(0 0 11.4n 0 11.5n {vdd} 11.65n {vdd} 11.75n 0)
+vsae sae_in 0 pwl(0 0 1.55n 0 1.65n {vdd} 6n {vdd} 6.1n 0 11.55n 0 11.65n {vdd} 16n {vdd} 16.1n 0)
 vrst rst_in 0 {vdd}
 xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2
 xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
-xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
+xbwl0 wl0_in 0 0 vdd vdd wl0 sky130_fd_sc_hd__buf_2
+xbwl1 wl1_in 0 0 vdd vdd wl1 sky130_fd_sc_hd__buf_2
+xbsae sae_in 0 0 vdd vdd saeq sky130_fd_sc_hd__buf_2
 xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-* BITLINE SPLIT
-* Each cycle pulls one bitline 250 mV below VDD in 0.6 ns through 2 kOhm, as a cell read does.
-vbl bl_src 0 pwl(0 {vdd} 1.5n {vdd} 2.1n {vdd-0.25} 5.1n {vdd-0.25} 5.2n {vdd})
-vblb blb_src 0 pwl(0 {vdd} 11.5n {vdd} 12.1n {vdd-0.25} 15.1n {vdd-0.25} 15.2n {vdd})
-rbl bl_src bl0 2k
-rblb blb_src blb0 2k
+* SAE DRIVER
+* Copy of the output stage of the port timer, so that the edge at the slice matches the macro.
+xsdp1 saeb saeq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SAE LOAD OF THE OTHER 15 SLICES
+* Each stands for one slice's SAE gates (tail switch, chain input and output latch gates),
+* with its sources and drains on the rails. The wire spans 16 slices of 9.2 um at 0.15 fF/um.
+.subckt sae_gates SAE VDD VSS
+xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.52 l=0.15 ad=1.8908 as=1.8908 pd=13.62 ps=13.62
+xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends sae_gates
+xsl1 sae vdd 0 sae_gates
+xsl2 sae vdd 0 sae_gates
+xsl3 sae vdd 0 sae_gates
+xsl4 sae vdd 0 sae_gates
+xsl5 sae vdd 0 sae_gates
+xsl6 sae vdd 0 sae_gates
+xsl7 sae vdd 0 sae_gates
+xsl8 sae vdd 0 sae_gates
+xsl9 sae vdd 0 sae_gates
+xsl10 sae vdd 0 sae_gates
+xsl11 sae vdd 0 sae_gates
+xsl12 sae vdd 0 sae_gates
+xsl13 sae vdd 0 sae_gates
+xsl14 sae vdd 0 sae_gates
+xsl15 sae vdd 0 sae_gates
+csae sae 0 22f
 
 * DEVICE UNDER TEST
 xdut bl0 blb0 bl1 blb1 pch_n sel0_n vdd sae sn snb vdd 0 tavis_slice
-cbl0 bl0 0 10f
-cblb0 blb0 0 10f
-cbl1 bl1 0 10f
-cblb1 blb1 0 10f
+
+* BITLINE LOADS
+* Each column carries the port A side of 8 cells and a write driver held off. A bitline is
+* 30 um of wire with 0.15 fF/um to ground, 0.04 fF/um to its complement and 0.04 fF/um
+* to the track on its other side, which is quiet and is taken as ground.
+xr0c0 wl0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr1c0 wl1 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr2c0 0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr3c0 0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr4c0 0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr5c0 0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr6c0 0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr7c0 0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
+xr0c1 wl0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr1c1 wl1 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr2c1 0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr3c1 0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr4c1 0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr5c1 0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr6c1 0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xr7c1 0 0 bl1 blb1 vdd vdd vdd 0 tavis_cell
+xw0 bl0 blb0 0 0 vdd 0 tavis_write
+xw1 bl1 blb1 0 0 vdd 0 tavis_write
+cbl0 bl0 0 5.7f
+cblb0 blb0 0 5.7f
+cbl1 bl1 0 5.7f
+cblb1 blb1 0 5.7f
+cpair0 bl0 blb0 1.2f
+cpair1 bl1 blb1 1.2f
+
+* WORDLINE WIRE
+cwl0 wl0 0 22.5f
+cwl1 wl1 0 22.5f
 
 * NEXT STAGE
 xout sn snb sae rst_n q vdd 0 tavis_dout
 xlp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xln qb q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cq q 0 5f
-cqb qb 0 1f
 
-.ic v(sn)={vdd} v(snb)={vdd} v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xdut.xsa.tail)=0 v(xout.qn)={vdd} v(xout.qi)=0
-.tran 5p 20n
+* INITIAL STATE
+* Row 0 holds 0 in column 0 and row 1 holds 1, so the two cycles resolve opposite ways.
+* Q starts high, so the first cycle has to pull it low.
+.ic v(xr0c0.q)=0 v(xr0c0.qb)={vdd} v(xr1c0.q)={vdd} v(xr1c0.qb)=0
+.ic v(xr2c0.q)=0 v(xr2c0.qb)={vdd} v(xr3c0.q)={vdd} v(xr3c0.qb)=0
+.ic v(xr4c0.q)=0 v(xr4c0.qb)={vdd} v(xr5c0.q)={vdd} v(xr5c0.qb)=0
+.ic v(xr6c0.q)=0 v(xr6c0.qb)={vdd} v(xr7c0.q)={vdd} v(xr7c0.qb)=0
+.ic v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr1c1.q)=0 v(xr1c1.qb)={vdd}
+.ic v(xr2c1.q)={vdd} v(xr2c1.qb)=0 v(xr3c1.q)=0 v(xr3c1.qb)={vdd}
+.ic v(xr4c1.q)={vdd} v(xr4c1.qb)=0 v(xr5c1.q)=0 v(xr5c1.qb)={vdd}
+.ic v(xr6c1.q)={vdd} v(xr6c1.qb)=0 v(xr7c1.q)=0 v(xr7c1.qb)={vdd}
+.ic v(sn)={vdd} v(snb)={vdd} v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
+.ic v(xout.qn)=0 v(xout.qi)={vdd}
+
+.tran 5p 18n 0 5p
 
 .control
 set num_threads=1
-save v(xdut.xsa.tail) v(sn) v(snb) v(q) v(sae)
+save v(xdut.xsa.tail) v(xdut.xsa.boost) v(sn) v(snb) v(bl0) v(blb0) v(q) v(sae)
 run
-let low = vecmin(v(xdut.xsa.tail))
-if length(v(sae)) < 100
-  echo "tail: transient too short"
+
+* SENSE CHECKS
+* Each cycle must leave the latch and Q resolved its own way before the clock falls.
+let vhigh = 0.9 * @vsup[dc]
+let vlow = 0.1 * @vsup[dc]
+let first = (time gt 5.5n) * (time lt 5.9n)
+let second = (time gt 15.5n) * (time lt 15.9n)
+let wrong = 0
+if vecmax(v(sn) * first) > vlow or vecmin(v(snb) * first + 9 * (1 - first)) < vhigh
+  let wrong = 1
+end
+if vecmin(v(sn) * second + 9 * (1 - second)) < vhigh or vecmax(v(snb) * second) > vlow
+  let wrong = 1
+end
+let held = (time gt 9.5n) * (time lt 10.9n)
+let settled = (time gt 17.5n) * (time lt 17.9n)
+if vecmax(v(q) * held) > vlow or vecmin(v(q) * settled + 9 * (1 - settled)) < vhigh
+  let wrong = 1
+end
+
+* SPLIT AT SENSE ENABLE
+let fired = (v(sae) gt 0.5 * @vsup[dc])
+let edge_first = vecmin(time + (1 - fired * (time lt 10n)))
+let edge_second = vecmin(time + (1 - fired * (time gt 10n)))
+let split_first = 1000 * vecmax((v(blb0) - v(bl0)) * (time eq edge_first))
+let split_second = 1000 * vecmax((v(bl0) - v(blb0)) * (time eq edge_second))
+echo "tail: bitline split at sense enable $&split_first mV and $&split_second mV"
+if wrong > 0
+  echo "tail: a sense cycle resolved the wrong way or did not finish"
   quit 1
 end
+
+let low = vecmin(v(xdut.xsa.tail))
 echo "tail_min_v = $&low"
 .endc
 .end

@@ -132,8 +132,7 @@ class DualPortMemory:
             op = ops[port]
             if op.kind != "write":
                 continue
-            collided = other.kind == "read" and other.address == op.address
-            self.words[op.address] = None if collided else op.data
+            self.words[op.address] = op.data
 
         result = {}
         for port in PORTS:

@@ -1,0 +1,57 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS := $(HD)/spice/sky130_fd_sc_hd.spice
+CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)) \
+	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
+	REP_Q REP_OLD VDD VSS
+
+.PHONY: all netlists stimulus ctrl test pytest signoff read clean
+
+all: ctrl
+
+# CONTROL LOGIC
+ctrl: build/tavis_ctrl.spice
+
+build/tavis_ctrl.v: rtl/tavis_ctrl.sv
+	mkdir -p build
+	yosys -q -l build/tavis_ctrl.yosys.log -p "read_slang $<; synth -top tavis_ctrl; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
+	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  splitnets -ports -format __; opt_clean -purge; stat -liberty $(LIBERTY); \
+	  write_verilog -noattr -noexpr $@"
+
+build/tavis_ctrl.spice: build/tavis_ctrl.v scripts/verilog_to_spice.py signoff/tavis.toml
+	$(PYTHON) scripts/verilog_to_spice.py $< $(CELLS) "$(CTRL_PINS)" $@
+	@# Every kit cell the netlist uses must be a listed kit cell, or signoff drops its transistors.
+	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $@ | sort -u); do \
+	  grep -q "name = \"$$cell\"" signoff/tavis.toml || { echo "$$cell is not a [[cell]] of signoff/tavis.toml"; rm -f $@; exit 1; }; \
+	done
+
+# GENERATED NETLISTS AND STIMULUS (committed)
+netlists:
+	$(PYTHON) scripts/gen_array.py spice/tavis_array.spice
+	$(PYTHON) scripts/gen_macro.py
+
+stimulus:
+	$(PYTHON) scripts/gen_stimulus.py
+
+# MAIN JOB: one read at tt
+read: ctrl
+	signoff sim signoff/tavis.toml read --corner tt
+
+# TESTS
+test: pytest signoff
+
+pytest: ctrl
+	$(PYTHON) -m pytest -q tests
+
+signoff: ctrl
+	signoff run signoff/tavis.toml
+	signoff run signoff/tavis_slice.toml
+
+clean:
+	rm -rf build

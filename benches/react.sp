@@ -1,0 +1,137 @@
+Tavis boosted sense amplifier against the plain latch at a 40 mV split
+.include ../spice/tavis_slice.spice
+.option num_threads=1
+
+* PLAIN REFERENCE
+* Copy of tavis_sa without the coupling capacitor. The chain stays, so SAE carries the same load.
+.subckt tavis_sa_plain SN SNB SAE PCH_N VDD VSS
+XMN1A SN SNB tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1B SN SNB tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2A SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2B SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI3P boost c2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3N boost c2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC1 SN PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPC2 SNB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEQ SN PCH_N SNB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends tavis_sa_plain
+
+.subckt tavis_slice_plain BL0 BLB0 BL1 BLB1 PCH_N SEL0_N SEL1_N SAE SN SNB VDD VSS
+xpre0 BL0 BLB0 PCH_N VDD tavis_precharge
+xpre1 BL1 BLB1 PCH_N VDD tavis_precharge
+xmux BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N SN SNB VDD tavis_colmux
+xsa SN SNB SAE PCH_N VDD VSS tavis_sa_plain
+.ends tavis_slice_plain
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* CONTROL SOURCES
+* The mux closes 0.1 ns after SAE rises, as it does through the timer. BL0 falls 40 mV and BLB0 stays at VDD.
+vpch pch_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
+vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2.3n 0 2.4n {vdd})
+vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
+vrst rst_in 0 {vdd}
+vbl bl_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-0.04})
+vblb blb_src 0 {vdd}
+
+* BOOSTED SLICE
+xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2
+xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
+xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
+xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+rbl bl_src bl0 2k
+rblb blb_src blb0 2k
+cbl0 bl0 0 10f
+cblb0 blb0 0 10f
+cbl1 bl1 0 10f
+cblb1 blb1 0 10f
+xdut bl0 blb0 bl1 blb1 pch_n sel0_n vdd sae sn snb vdd 0 tavis_slice
+xout sn snb sae rst_n q vdd 0 tavis_dout
+xlp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln qb q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cq q 0 5f
+cqb qb 0 1f
+
+* PLAIN SLICE
+xbpchp pch_in 0 0 vdd vdd pch_np sky130_fd_sc_hd__buf_2
+xbselp sel_in 0 0 vdd vdd sel0_np sky130_fd_sc_hd__buf_2
+xbsaep sae_in 0 0 vdd vdd saep sky130_fd_sc_hd__buf_2
+xbrstp rst_in 0 0 vdd vdd rst_np sky130_fd_sc_hd__buf_2
+rblp bl_src bl0p 2k
+rblbp blb_src blb0p 2k
+cbl0p bl0p 0 10f
+cblb0p blb0p 0 10f
+cbl1p bl1p 0 10f
+cblb1p blb1p 0 10f
+xref bl0p blb0p bl1p blb1p pch_np sel0_np vdd saep snp snbp vdd 0 tavis_slice_plain
+xoutp snp snbp saep rst_np qp vdd 0 tavis_dout
+xlpp qbp qp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlnp qbp qp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cqp qp 0 5f
+cqbp qbp 0 1f
+
+.ic v(sn)={vdd} v(snb)={vdd} v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xdut.xsa.tail)=0 v(xout.qn)={vdd} v(xout.qi)=0
+.ic v(snp)={vdd} v(snbp)={vdd} v(bl0p)={vdd} v(blb0p)={vdd} v(bl1p)={vdd} v(blb1p)={vdd} v(xref.xsa.tail)=0 v(xoutp.qn)={vdd} v(xoutp.qi)=0
+.tran 5p 5.3n 0 5p
+
+.control
+set num_threads=1
+save v(vdd) v(sae) v(sn) v(snb) v(saep) v(snp) v(snbp) v(xdut.xsa.tail)
+run
+
+let last = length(time) - 1
+let half = 0.5 * v(vdd)[last]
+if time[last] < 5.29e-9
+  echo "react: transient stopped early"
+  quit 1
+end
+
+* RESOLVED BOTH THE SAME WAY
+* BL0 is the low line, so SN must fall and SNB stay high in both slices.
+if v(sn)[last] > 0.1 * v(vdd)[last] or v(snb)[last] < 0.9 * v(vdd)[last]
+  echo "react: boosted latch did not resolve SN low"
+  quit 1
+end
+if v(snp)[last] > 0.1 * v(vdd)[last] or v(snbp)[last] < 0.9 * v(vdd)[last]
+  echo "react: plain latch did not resolve SN low"
+  quit 1
+end
+
+* REACTION TIMES
+* From SAE at half supply to a latch-node split of half supply, each taken at the first sample
+* above half supply and interpolated back to the one before it.
+let index = vector(length(time))
+let sae_boost = v(sae)
+let sae_plain = v(saep)
+let split_boost = v(snb) - v(sn)
+let split_plain = v(snbp) - v(snp)
+foreach wave sae_boost sae_plain split_boost split_plain
+  let y = $wave
+  let above = y gt half
+  let first = vecmin(index + 2 * length(time) * (1 - above))
+  if first < 1 or first > last
+    echo "react: $wave does not cross half supply"
+    quit 1
+  end
+  let before = first - 1
+  let at_$wave = time[before] + (half - y[before]) * (time[first] - time[before]) / (y[first] - y[before])
+end
+
+let react_boost = 1e12 * (at_split_boost - at_sae_boost)
+let react_plain = 1e12 * (at_split_plain - at_sae_plain)
+let speedup = 100 * (1 - react_boost / react_plain)
+let tail_low = vecmin(v(xdut.xsa.tail) + 9 * (time lt at_sae_boost))
+echo "react: boosted $&react_boost ps, plain $&react_plain ps, boosted tail down to $&tail_low V after SAE"
+echo "react_boost_ps = $&react_boost"
+echo "react_plain_ps = $&react_plain"
+echo "speedup_pct = $&speedup"
+.endc
+.end

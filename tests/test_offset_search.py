@@ -1,0 +1,109 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "offset.sp"
+SPICE = ROOT / "spice"
+CASES = ROOT / "tests" / "cases"
+SKEWED_LATCH = CASES / "tavis_sa_gate_skew.spice"
+SKEWED_MUX = CASES / "tavis_colmux_bitline_skew.spice"
+
+FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+# DECK ASSEMBLY
+def write_deck(folder, latch=SPICE / "tavis_sa.spice", mux=SPICE / "tavis_colmux.spice", params=()):
+    pdk = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    for path in (BENCH, latch, mux):
+        assert path.is_file(), f"missing {path}"
+
+    lines = BENCH.read_text().splitlines()
+    header = [
+        lines[0],
+        f".lib {pdk}/libs.tech/combined/sky130.lib.spice tt",
+        f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        f".include {SPICE / 'tavis_precharge.spice'}",
+        f".include {mux}",
+        f".include {latch}",
+        f".include {SPICE / 'tavis_dout.spice'}",
+        ".param vdd=1.8",
+    ]
+    header += [f".param {name}={value}" for name, value in params]
+
+    # The bench reaches the slice level by a path relative to benches/.
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            line = f".include {(BENCH.parent / match.group(1)).resolve()}"
+        body.append(line)
+
+    deck = Path(folder) / "offset.sp"
+    deck.write_text("\n".join(header + body) + "\n")
+    return deck
+
+
+def run_search(folder, **deck_options):
+    deck = write_deck(folder, **deck_options)
+    return subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+
+
+def offset_of(result):
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    found = FIGURE.findall(result.stdout)
+    assert len(found) == 1, log[-3000:]
+    return float(found[0])
+
+
+# CASE COPIES
+def devices(path, renamed=None):
+    """Instance lines without comments, skew sources or the skewed net names."""
+    renamed = renamed or {}
+    found = []
+    for line in path.read_text().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*") or line.lower().startswith("vskew"):
+            continue
+        words = [renamed.get(word, word) for word in line.split()]
+        found.append(" ".join(words))
+    return found
+
+
+def test_skewed_latch_is_the_design_latch():
+    assert devices(SKEWED_LATCH, {"gate_sn": "SNB"}) == devices(SPICE / "tavis_sa.spice")
+
+
+def test_skewed_mux_is_the_design_mux():
+    assert devices(SKEWED_MUX, {"skewed_bl0": "BL0"}) == devices(SPICE / "tavis_colmux.spice")
+
+
+# SEARCH
+def test_bitline_skew_is_found_with_its_sign(tmp_path):
+    # BL0 must sit 15 mV below BLB0 to cancel a 15 mV raise of what its pass device sees.
+    result = run_search(tmp_path, mux=SKEWED_MUX, params=[("bitline_skew", "15m")])
+    assert offset_of(result) == pytest.approx(-15.0, abs=1.0)
+
+
+def test_input_pair_skew_is_found_with_its_sign(tmp_path):
+    # The SN-side fingers pull harder, so BL0 must start higher. The mux still conducts as the latch
+    # starts and keeps feeding the bitline split into the latch nodes, so a skew inside the latch
+    # reads smaller at the bitlines than its own size, though not by half.
+    result = run_search(tmp_path, latch=SKEWED_LATCH, params=[("gate_skew", "15m")])
+    offset = offset_of(result)
+    assert 7.5 < offset < 15.0
+
+
+def test_design_latch_without_mismatch_is_centred(tmp_path):
+    assert offset_of(run_search(tmp_path)) == pytest.approx(0.0, abs=0.5)
+
+
+def test_offset_outside_bracket_gives_no_figure(tmp_path):
+    result = run_search(tmp_path, mux=SKEWED_MUX, params=[("bitline_skew", "80m")])
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert "not bracketed" in result.stdout
