@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+Figures are from schematic simulations unless a note says otherwise.
+
+Boost without effect
+--------------------
+
+The first sense amplifier had a minimum MIM capacitor (1 x 1 um, 2.65 fF) and a chain of
+small inverters. At ss_cold its plate fell 156 ps after SAE, when the latch split was
+already 0.59 V, and the tail never went below ground after SAE. The boosted latch was
+1.5 % faster than the plain one (react bench at ss_cold).
+
+- Cause: 2.65 fF against about 25 fF of tail, so the coupled step was a few tens of mV, and
+  the tail switch drained it while it arrived. The edge was also too late to matter.
+- Fix: a 5 x 5 um capacitor (about 53 fF) and a resized chain whose last NMOS (10 um) gives a
+  plate edge of about 50 ps, 130 ps after SAE at ss_cold. The tail now dips to about -0.2 V
+  and the react bench gives 12.3 % at ss_cold.
+
+An early boost edge helps less
+------------------------------
+
+Chains that put the plate edge 90 to 105 ps after SAE (latch split 0.15 to 0.2 V) gave only
+3 to 9 % against 11 to 14 % for an edge near 130 ps.
+
+- Cause: an early dip mostly speeds the common-mode fall of both latch nodes, and the tail
+  switch has restored the tail before regeneration starts.
+- Fix: the chain is timed for a latch split of 0.3 to 0.5 V at the plate edge.
+
+Tail pumped above VDD
+---------------------
+
+With a 0.42 um PMOS in the last chain stage the plate rose late, during precharge, while the
+tail floated. In the two-cycle tail bench the tail stood at 2.02 V before the second SAE at
+tt, 1.8 V, and the plate sagged about 0.4 V while the tail was pulled down.
+
+- Cause: the plate's rising edge was slower than the precharge phase, so its charge landed on
+  a floating tail.
+- Fix: a 1.5 um PMOS in the last stage. The tail before the second SAE is now 1.59 V at tt,
+  1.8 V and 1.72 V at ss_cold, 1.98 V.
+
+Tail dip does not scale with the capacitor
+------------------------------------------
+
+This one is open. A four times larger capacitor moves the worst tail minimum only from
+-0.23 V to -0.29 V (ss_cold, 1.98 V), so the planted fault of that slip stays above the
+-0.35 V limit and tail_min can't catch it.
+
+- Cause: the tail switch conducts in reverse and clamps the tail, and the charge that the
+  plate couples in is limited by the last stage's drive. Variants with a 3 um tail switch or a
+  14 um last stage stayed above -0.35 V as well (worst -0.31 V).
+- Next step: make the dip capacitor-limited (a weaker or delayed tail switch, at the cost of
+  the plain latch's speed), or plant a slip that tail_min does see.
+
+Sense and boost energy
+----------------------
+
+The latch input pair (two 2 x 0.5 um fingers a side) makes each latch node about 30 fF, and
+the 53 fF boost capacitor is swung every read. Our harness at tt, 1.8 V gives 277 fJ per
+amplifier plus 30 fJ of SAE gate, about 4.9 pJ for 16 amplifiers, against 1.0 pJ in the
+energy budget. The first design took 149 fJ plus 25 fJ.
+
+- Cause: offset sizing and boost charge were chosen before the energy budget was checked.
+- Next step: smaller latch nodes (shorter input devices with the same area through wider
+  fingers), and a capacitor sized for the dip that the read actually needs.
+
+Bench that never ran
+--------------------
+
+The first tail bench stopped with "unknown subckt tavis_slice" and set its own supply
+parameter, so it had never produced a figure.
+
+- Cause: the deck relied on the configuration for the slice, which lists leaves only.
+- Fix: the deck includes the slice netlist and takes its supply from the corner. It now
+  checks that both sense cycles resolve the right way and exits non-zero otherwise.
+
+Collision writes dropped from the reference model
+-------------------------------------------------
+
+The memory model stored an unknown value when a write met a read of the same word on the
+other port. Every later check of that word was dropped, so a failed write there would never
+be counted.
+
+- Cause: the model treated the collision as corrupting the stored word. Only the read data
+  is undefined, and the write must complete.
+- Fix: the model stores the written data and leaves only that read unchecked. A test covers it.
