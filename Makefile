@@ -33,7 +33,7 @@ build/tavis_ctrl.spice: build/tavis_ctrl.v scripts/verilog_to_spice.py signoff/t
 
 # GENERATED NETLISTS AND STIMULUS (committed)
 netlists:
-	$(PYTHON) scripts/gen_array.py spice/tavis_array.spice
+	$(PYTHON) scripts/gen_array.py -o spice/tavis_array.spice
 	$(PYTHON) scripts/gen_macro.py
 
 stimulus:
@@ -49,9 +49,13 @@ test: pytest signoff
 pytest: ctrl
 	$(PYTHON) -m pytest -q tests
 
+# A macro run holds about 5 GB (the kit's models are copied per transistor), so
+# four at a time fit in 24 GB.
+JOBS ?= 4
+
 signoff: ctrl
-	signoff run signoff/tavis.toml
-	signoff run signoff/tavis_slice.toml
+	signoff run signoff/tavis.toml -j $(JOBS)
+	signoff run signoff/tavis_slice.toml -j $(JOBS)
 
 clean:
 	rm -rf build

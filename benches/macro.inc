@@ -5,6 +5,11 @@
 .include ../spice/tavis_slice.spice
 .include ../build/tavis_ctrl.spice
 
+* SOLVER
+* KLU factors the macro's matrix (about 6400 transistors) in half the time of the
+* default sparse solver. No macro bench runs .noise, which KLU breaks.
+.option klu
+
 * SUPPLIES
 * The macro has its own source so that its energy is read apart from the input buffers.
 vsupply vdd 0 {vdd}

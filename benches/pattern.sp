@@ -2,7 +2,10 @@ Tavis pattern: physical checkerboard written and read on both ports
 .include macro.inc
 .include stim/pattern.spice
 
-.tran 20p 290n
+* uic: the run starts from the .ic states of the cells and latches with the
+* supplies up; an operating point of the whole macro takes minutes and the
+* first cycle resets the registers anyway.
+.tran 100p 290n uic
 
 .control
 set num_threads=1

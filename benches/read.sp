@@ -2,7 +2,10 @@ Tavis read: access time, bitline split and energy per port
 .include macro.inc
 .include stim/read.spice
 
-.tran 20p 100n
+* uic: the run starts from the .ic states of the cells and latches with the
+* supplies up; an operating point of the whole macro takes minutes and the
+* first cycle resets the registers anyway.
+.tran 100p 100n uic
 
 .control
 set num_threads=1

@@ -2,7 +2,10 @@ Tavis traffic: distinct words and mixed writes and reads on both ports at 100 MH
 .include macro.inc
 .include stim/traffic.spice
 
-.tran 20p 260n
+* uic: the run starts from the .ic states of the cells and latches with the
+* supplies up; an operating point of the whole macro takes minutes and the
+* first cycle resets the registers anyway.
+.tran 100p 260n uic
 
 .control
 set num_threads=1

@@ -85,3 +85,31 @@ be counted.
 - Cause: the model treated the collision as corrupting the stored word. Only the read data
   is undefined, and the write must complete.
 - Fix: the model stores the written data and leaves only that read unchecked. A test covers it.
+
+Macro cut off from its supply
+-----------------------------
+
+The first macro runs at tt ended with every bitline near 0.2 V, the cell nodes near 0.37 V,
+SAE never rising and no current in the macro's supply source; a 30-minute read run timed out
+while still in its operating point.
+
+- Cause: ngspice replaces a node name that stands at position 100 or later of a subcircuit
+  instance line by a parameter expression when the name matches a parameter. The array
+  instance (146 nodes) and each port instance (114 nodes) ended with VDD, which matched the
+  deck's vdd parameter, so the cells and the port blocks hung on a node called {vdd} that
+  nothing drove. A 150-node test subcircuit shows the same; moving its supplies to the front
+  of the pin list cures it.
+- Fix: the generators put VDD and VSS first in the pin lists of tavis_array and tavis_port
+  and in their instances.
+
+Macro too slow to simulate
+--------------------------
+
+With the default sparse solver, a 20 ps step and an operating point, a 10-cycle read did not
+finish in 30 minutes at tt.
+
+- Cause: the operating point of 6,400 transistors with floating latches takes minutes and
+  the sparse solver is about half as fast as KLU on this matrix.
+- Fix: the macro benches use KLU, start from the .ic states with uic (the first cycle resets
+  the registers) and a 100 ps output step, which bounds the internal step; the solver still
+  shortens it at every edge. The 10-cycle read takes 3.6 CPU minutes at tt.

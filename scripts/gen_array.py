@@ -10,14 +10,17 @@ BITLINE_UM = 30.0
 GROUND_FF_PER_UM = 0.15
 COUPLING_FF_PER_UM = 0.04
 
+# The supplies lead the pin list: ngspice turns a node at position 100 or later
+# of an instance line into a parameter expression when its name matches a
+# parameter (here VDD and the deck's vdd), which cut the array off its supply.
 PINS = (
-    [f"WLA{r}" for r in range(ROWS)]
+    ["VDD", "VSS"]
+    + [f"WLA{r}" for r in range(ROWS)]
     + [f"WLB{r}" for r in range(ROWS)]
     + [f"BLA{c}" for c in range(COLUMNS)]
     + [f"BLAB{c}" for c in range(COLUMNS)]
     + [f"BLB{c}" for c in range(COLUMNS)]
     + [f"BLBB{c}" for c in range(COLUMNS)]
-    + ["VDD", "VSS"]
 )
 
 

@@ -25,8 +25,11 @@ def wrap(words, indent="+ "):
 
 
 def port():
-    pins = (["CLK", "EN", "WE"] + names("A", 4) + names("D", BITS) + names("Q", BITS) + ["RST_N"]
-            + names("WL", ROWS) + names("BL", COLUMNS) + names("BLB", COLUMNS) + ["VDD", "VSS"])
+    # Supplies first: ngspice turns a node at position 100 or later of an
+    # instance line into a parameter expression when its name matches a
+    # parameter (VDD against the deck's vdd).
+    pins = (["VDD", "VSS", "CLK", "EN", "WE"] + names("A", 4) + names("D", BITS) + names("Q", BITS) + ["RST_N"]
+            + names("WL", ROWS) + names("BL", COLUMNS) + names("BLB", COLUMNS))
     out = [HEADER, f".subckt tavis_port {wrap(pins)}", "", "* REGISTERS"]
     ctrl = (["clki", "RST_N", "EN", "WE"] + names("A", 4) + names("D", BITS) + ["en_q", "we_q"]
             + names("a", 4, "_q") + names("d", BITS, "_q") + ["rep_q", "rep_old", "VDD", "VSS"])
@@ -51,12 +54,12 @@ def top():
 
     pins = side("A") + side("B") + ["RST_N", "VDD", "VSS"]
     out = [HEADER, f".subckt tavis {wrap(pins)}", "", "* ARRAY"]
-    array = (names("wla", ROWS) + names("wlb", ROWS) + names("bla", COLUMNS) + names("blab", COLUMNS)
-             + names("blb", COLUMNS) + names("blbb", COLUMNS) + ["VDD", "VSS"])
+    array = (["VDD", "VSS"] + names("wla", ROWS) + names("wlb", ROWS) + names("bla", COLUMNS) + names("blab", COLUMNS)
+             + names("blb", COLUMNS) + names("blbb", COLUMNS))
     out.append(f"xarray {wrap(array)} tavis_array")
     out += ["", "* PORTS"]
     for p, wl, bl, blb in (("A", "wla", "bla", "blab"), ("B", "wlb", "blb", "blbb")):
-        nets = side(p) + ["RST_N"] + names(wl, ROWS) + names(bl, COLUMNS) + names(blb, COLUMNS) + ["VDD", "VSS"]
+        nets = ["VDD", "VSS"] + side(p) + ["RST_N"] + names(wl, ROWS) + names(bl, COLUMNS) + names(blb, COLUMNS)
         out.append(f"xport{p.lower()} {wrap(nets)} tavis_port")
     out += [".ends", ""]
     return "\n".join(out)
