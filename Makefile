@@ -9,7 +9,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus ctrl test pytest signoff read clean
+.PHONY: all netlists stimulus generated ctrl test pytest signoff read clean
 
 all: ctrl
 
@@ -39,12 +39,16 @@ netlists:
 stimulus:
 	$(PYTHON) scripts/gen_stimulus.py
 
+# The committed generated files must be what their generators write now.
+generated: netlists stimulus
+	git diff --exit-code -- spice benches/stim
+
 # MAIN JOB: one read at tt
 read: ctrl
 	signoff sim signoff/tavis.toml read --corner tt
 
 # TESTS
-test: pytest signoff
+test: generated pytest signoff
 
 pytest: ctrl
 	$(PYTHON) -m pytest -q tests

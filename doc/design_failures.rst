@@ -61,9 +61,22 @@ the 53 fF boost capacitor is swung every read. Our harness at tt, 1.8 V gives 27
 amplifier plus 30 fJ of SAE gate, about 4.9 pJ for 16 amplifiers, against 1.0 pJ in the
 energy budget. The first design took 149 fJ plus 25 fJ.
 
-- Cause: offset sizing and boost charge were chosen before the energy budget was checked.
+The whole macro then read 10.40 pJ per port A read and 10.46 pJ per port B read at tt, 1.8 V
+(read bench in the CI run of 2026-12-25, schematic), against the 4 pJ limit and the 3.0 pJ
+budget; this is open and listed as pending. The bitline split at SAE is also 763 mV at tt
+against the 250 mV aim, so the bitlines swing three times further than planned. A copy of
+that tt read deck with each block type of port A on its own zero-volt source gave, for one
+lone port A read (60 to 70 ns, schematic): column slices 5.59 pJ, timer 2.47 pJ, output
+latches 1.31 pJ, row decoder 0.64 pJ, registers 0.59 pJ, write drivers 0. The slice share
+holds the boost capacitor (53 fF swung rail to rail, about 0.17 pJ an amplifier), the latch
+nodes and the bitline restore; the timer share is the gate load of its SAE, precharge and
+clock nets.
+
+- Cause: offset sizing and boost charge were chosen before the energy budget was checked, and
+  the SAE chain after the dummy wordline is slower than its aim.
 - Next step: smaller latch nodes (shorter input devices with the same area through wider
-  fingers), and a capacitor sized for the dip that the read actually needs.
+  fingers), a capacitor sized for the dip that the read actually needs, and an earlier SAE
+  for a split near 250 mV.
 
 Bench that never ran
 --------------------
