@@ -5,7 +5,7 @@ Tavis traffic: distinct words and mixed writes and reads on both ports at 100 MH
 * uic: the run starts from the .ic states of the cells and latches with the
 * supplies up; an operating point of the whole macro takes minutes and the
 * first cycle resets the registers anyway.
-.tran 100p 260n uic
+.tran 100p 280n uic
 
 .control
 set num_threads=1

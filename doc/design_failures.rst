@@ -126,3 +126,16 @@ finish in 30 minutes at tt.
 - Fix: the macro benches use KLU, start from the .ic states with uic (the first cycle resets
   the registers) and a 100 ps output step, which bounds the internal step; the solver still
   shortens it at every edge. The 10-cycle read takes 3.6 CPU minutes at tt.
+
+Traffic writes that could hide a data-input swap
+------------------------------------------------
+
+Replaying the traffic program through a reference memory with two data inputs of one port
+swapped showed that a swap of DA3 with DA12 (or DB3 with DB12) changed no checked read: each
+port wrote only three words, and in all three those two bits were equal.
+
+- Cause: three words give only eight 3-bit column codes for sixteen bit positions, so some
+  positions could not be told apart whatever the data.
+- Fix: each port now writes four words whose bit columns are all sixteen 4-bit codes, and
+  every written word is read back; tests/test_bench_programs.py replays every pair of address
+  lines and data inputs or outputs of either port.

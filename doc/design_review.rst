@@ -69,10 +69,10 @@ Each case names the bench or run that exercises it.
    * - S1
      - In a physical checkerboard every word holds all ones or all zeros, so swapped address or data lines read back the same data and pass.
      - high
-     - The traffic bench preloads 16 distinct words, no two bit positions alike, reads all of them through both ports and writes bit-asymmetric data.
-     - traffic bench ``bit_errors``
+     - The traffic bench preloads 16 distinct words, no two bit positions alike, and reads all of them through both ports; each port writes four words whose bit columns are all sixteen 4-bit codes, and each written word is read back.
+     - traffic bench ``bit_errors`` (row traffic_tt); ``tests/test_bench_programs.py`` replays the traffic program with every pair of address lines and every pair of data inputs or outputs of either port swapped, and each swap changes a checked read
    * - S2
      - Within 24 cycles the checkerboard and its inverse can't be written and read on both ports, so some row is never read by one port.
      - medium
      - Two runs per corner, one for each polarity, each writing all 16 words (half per port, halves exchanged between runs) and reading all 16 on both ports.
-     - pattern and pattern_inverse benches
+     - pattern and pattern_inverse benches (rows checkerboard and checkerboard_inverse); ``tests/test_bench_programs.py`` checks that each run reads all 16 words on both ports and that the write halves are exchanged

@@ -80,23 +80,39 @@ def pattern_bench(inverse):
 
 # TRAFFIC
 # Sixteen different words, none with two bit positions alike, read on both ports, then mixed
-# writes and reads with data that is not symmetric in its bits.
+# writes and reads. Each port writes four words whose bit columns are a permutation of the 16
+# four-bit codes, so a swap of any two of its data inputs changes some stored word.
+
+WRITE_CODES = {"a": [9, 14, 3, 0, 12, 7, 5, 10, 15, 2, 6, 11, 1, 8, 13, 4],
+               "b": [6, 1, 12, 15, 3, 10, 8, 5, 0, 13, 9, 4, 14, 7, 2, 11]}
+
+
+def write_words(port):
+    codes = WRITE_CODES[port]
+    assert sorted(codes) == list(range(BITS))
+    return [sum(((codes[bit] >> k) & 1) << bit for bit in range(BITS)) for k in range(4)]
+
 
 def traffic_bench():
     preload = distinct_words()
+    wa, wb = write_words("a"), write_words("b")
     cycles = [both(read(word), read(WORDS - 1 - word)) for word in range(WORDS)]
-    cycles += [both(write(3, 0x1D3A), read(12)),
-               both(read(5), write(10, 0xC5E1)),
-               both(write(7, 0x83B4), write(8, 0x5A0F)),
+    cycles += [both(write(3, wa[0]), read(12)),
+               both(read(5), write(10, wb[0])),
+               both(write(7, wa[1]), write(8, wb[1])),
                both(read(10), read(3)),
                both(read(8), read(7)),
-               both(write(2, 0x6C91), IDLE),
-               both(IDLE, write(13, 0x0F72)),
-               both(read(2), read(13))]
+               both(write(2, wa[2]), IDLE),
+               both(IDLE, write(13, wb[2])),
+               both(read(2), read(13)),
+               both(write(0, wa[3]), write(15, wb[3])),
+               both(read(15), read(0))]
     notes = ["Preload: word w is the unit vector of bit w xor the Hadamard row w, so no two words "
              "and no two bit positions are alike.",
              "Reads 1-16 cover every word on both ports, then a write beside a read each way, "
-             "writes on both ports, reads across ports, and port A holds Q across read-write-idle."]
+             "writes on both ports, reads across ports, and port A holds Q across read-write-idle.",
+             "Each port writes four words whose bit columns are all 16 four-bit codes, so no two "
+             "of its data inputs can be swapped unseen."]
     return preload, cycles, notes
 
 
