@@ -41,10 +41,12 @@ Every figure below is from the schematic (hand-written netlists with estimated w
 and the port registers as kit transistors); nothing is extracted yet and the real-number
 model is not built yet. Each figure names the run that made it:
 
-- *CI run*: `signoff run signoff/tavis.toml -j 4` on 2026-12-25, the whole configuration at
-  every corner of its row (tt; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_cold 1.62 V
-  -40 C; fs_hot 1.62 V 125 C), as `make test` runs it.
-- *slice run*: `signoff run signoff/tavis_slice.toml`, the tail row on the slice bench.
+- *CI run*: `.ci/run` on a clean clone with an empty HOME on 2026-12-25, whose `make test`
+  ran `signoff run signoff/tavis.toml -j 4`, the whole configuration at every corner of its
+  row (tt; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_cold 1.62 V -40 C; fs_hot 1.62 V
+  125 C).
+- *slice run*: `signoff run signoff/tavis_slice.toml` in the same CI run, the tail row on the
+  slice bench.
 
 | row | limit | figure (worst corner) | source, run | status |
 |---|---|---|---|---|
@@ -72,7 +74,7 @@ signoff/pending, which CI prints.
 
 | fault | caught by | state |
 |---|---|---|
-| cell pull-down at the access width (tests/faults/cell_pulldown_at_access_width.patch) | read_margin | built; in its run within `signoff run signoff/tavis.toml --only faults` on 2026-12-25 (schematic; that run was stopped after the fault's part, before its clean rerun ended) the worst sample fell to 14.4 mV (ff_hot), 33 of 100 samples below 120 mV |
+| cell pull-down at the access width (tests/faults/cell_pulldown_at_access_width.patch) | read_margin | built; in the CI run the patched copy's worst sample fell to 14.4 mV (ff_hot, schematic), 33 of 100 samples below 120 mV, and the faults check passed |
 | coupling capacitor at four times its area | tail_min and the model's tail dip | pending: the schematic tail only moves to -0.286 V, so tail_min does not catch it, and the model is not built |
 | MIM plates swapped in the slice layout | lvs of the slice | pending: the slice is not drawn |
 | write-enable register without reset | logic_reset | pending: the reset test is not built |
@@ -95,10 +97,11 @@ list.
 
 ## Simulation cost
 
-A macro run holds about 5 GB, because the kit's device models are copied for each of the
-6,400 transistors, so CI runs four simulations at a time on 24 GB. A 10-cycle read takes
-3.6 CPU minutes at tt and 5.1 at ss_cold (about 30 s per ss_cold cycle, timed before the
-stimulus was fixed); the 28-cycle pattern runs take 10 to 15 CPU minutes. CI TIME.
+A macro run holds about 5 GB (ngspice's expanded listing shows a model of its own for each
+of the 6,400 transistors), so CI runs four simulations at a time on 24 GB. Timed with `signoff sim`
+on 2026-12-25, with up to four runs at once on 8 cores: the 10-cycle read took 3 min 36 s at
+tt and 5 min 7 s at ss_cold (about 30 s per ss_cold cycle), and the 28-cycle pattern run about 11 minutes at tt. The CI run took 39 min 20 s of
+wall time (`make test` 2355 s) and 133 CPU minutes.
 
 ## Layout of the project
 
