@@ -43,9 +43,10 @@ tt, 1.8 V, and the plate sagged about 0.4 V while the tail was pulled down.
 Tail dip does not scale with the capacitor
 ------------------------------------------
 
-This one is open. A four times larger capacitor moves the worst tail minimum only from
--0.23 V to -0.29 V (ss_cold, 1.98 V), so the planted fault of that slip stays above the
--0.35 V limit and tail_min can't catch it.
+This one is open. A four times larger capacitor (10 x 10 um) moves the worst tail minimum only
+from -0.231 V to -0.285 V (ss_cold, 1.98 V; tail bench at all five corners on a copy of the
+project, `signoff sim`, 2026-12-25, schematic), so the planted fault of that slip stays above
+the -0.35 V limit and tail_min can't catch it.
 
 - Cause: the tail switch conducts in reverse and clamps the tail, and the charge that the
   plate couples in is limited by the last stage's drive. Variants with a 3 um tail switch or a

@@ -21,20 +21,6 @@ synthesised port registers simulated as the kit's standard-cell transistors.
 
 Bit i of word w is stored in row w >> 1, column 2i + (w & 1).
 
-| pin | direction | function |
-|---|---|---|
-| CLKA, CLKB | input | port clock; a cycle starts on the rising edge, precharge while it is low |
-| ENA, ENB | input | port enable, sampled at the rising edge |
-| WEA, WEB | input | 1 writes, 0 reads, sampled at the rising edge |
-| AA[3:0], AB[3:0] | input | word address |
-| DA[15:0], DB[15:0] | input | write data, loaded on writes only |
-| QA[15:0], QB[15:0] | output | read data, held through writes and idle cycles until the port's next read |
-| RST_N | input | asynchronous reset of both ports' registers; clears QA and QB |
-| VDD, VSS | supply | 1.62 to 1.98 V |
-
-Writes of one address on both ports in one cycle are undefined, and so is a read of the word
-that the other port writes in the same cycle; that write still completes.
-
 ## Results
 
 Every figure below is from the schematic (hand-written netlists with estimated wire loads,
@@ -70,22 +56,38 @@ model is not built yet. Each figure names the run that made it:
 Every row that misses or is not built yet stands, with its figure and reason, in
 signoff/pending, which CI prints.
 
-## Planted faults
-
-| fault | caught by | state |
-|---|---|---|
-| cell pull-down at the access width (tests/faults/cell_pulldown_at_access_width.patch) | read_margin | built; in the CI run the patched copy's worst sample fell to 14.4 mV (ff_hot, schematic), 33 of 100 samples below 120 mV, and the faults check passed |
-| coupling capacitor at four times its area | tail_min and the model's tail dip | pending: the schematic tail only moves to -0.286 V, so tail_min does not catch it, and the model is not built |
-| MIM plates swapped in the slice layout | lvs of the slice | pending: the slice is not drawn |
-| write-enable register without reset | logic_reset | pending: the reset test is not built |
-
 ## Commands
 
     make read     # the main job: one read bench at tt, prints access, split, latch split and energy
     make test     # the tests: generated files, measurement tests, then signoff on both configurations
 
-`make read` takes about 4 CPU minutes. `.ci/run` installs what the project needs and calls
+`make read` took 3 min 24 s of CPU time at tt on 2026-12-25. `.ci/run` installs what the project needs and calls
 `make test`.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLKA, CLKB | input | port clock; a cycle starts on the rising edge, precharge while it is low |
+| ENA, ENB | input | port enable, sampled at the rising edge |
+| WEA, WEB | input | 1 writes, 0 reads, sampled at the rising edge |
+| AA[3:0], AB[3:0] | input | word address |
+| DA[15:0], DB[15:0] | input | write data, loaded on writes only |
+| QA[15:0], QB[15:0] | output | read data, held through writes and idle cycles until the port's next read |
+| RST_N | input | asynchronous reset of both ports' registers; clears QA and QB |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+Writes of one address on both ports in one cycle are undefined, and so is a read of the word
+that the other port writes in the same cycle; that write still completes.
+
+## Planted faults
+
+| fault | caught by | state |
+|---|---|---|
+| cell pull-down at the access width (tests/faults/cell_pulldown_at_access_width.patch) | read_margin | built; in the CI run the patched copy's worst sample fell to 14.4 mV (ff_hot, schematic), 33 of 100 samples below 120 mV, and the faults check passed |
+| coupling capacitor at four times its area | tail_min and the model's tail dip | pending: on a copy with a 10 x 10 um capacitor the tail bench (`signoff sim signoff/tavis.toml tail` at all five corners, 2026-12-25, schematic) reached only -0.285 V at ss_cold, 1.98 V, so tail_min does not catch it, and the model is not built |
+| MIM plates swapped in the slice layout | lvs of the slice | pending: the slice is not drawn |
+| write-enable register without reset | logic_reset | pending: the reset test is not built |
 
 ## Tools
 
