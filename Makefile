@@ -1,5 +1,8 @@
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds the sky130A kit)
+endif
+# Yosys's abc hangs where TMPDIR is a long path; a short one serves.
 export TMPDIR := /tmp
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
