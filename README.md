@@ -103,7 +103,8 @@ A macro run holds about 5 GB (ngspice's expanded listing shows a model of its ow
 of the 6,400 transistors), so CI runs four simulations at a time on 24 GB. Timed with `signoff sim`
 on 2026-12-25, with up to four runs at once on 8 cores: the 10-cycle read took 3 min 36 s at
 tt and 5 min 7 s at ss_cold (about 30 s per ss_cold cycle), and the 28-cycle pattern run about 11 minutes at tt. The CI run took 39 min 20 s of
-wall time (`make test` 2355 s) and 133 CPU minutes.
+wall time (`make test` 2355 s) and 133 CPU minutes. A second clean-clone CI run on
+2026-12-25, at commit 376891d, gave the same figures; its `make test` took 2260 s.
 
 ## Layout of the project
 
@@ -115,4 +116,4 @@ wall time (`make test` 2355 s) and 133 CPU minutes.
 | tavis_meas/ | raw-file reading, edge and delay measurement, worst-corner picks, the bench post-processing |
 | tests/ | pytest tests; tests/cases holds the inputs that the project writes, tests/faults the planted faults |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | datasheet, design review, design failures |
+| doc/ | design review, design failures; the datasheet is not written yet |
