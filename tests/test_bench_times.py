@@ -1,0 +1,33 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import bench_times  # noqa: E402
+
+
+def make_run(root, config, bench, corner, start, end):
+    run = root / config / "spec" / bench / corner
+    run.mkdir(parents=True)
+    for name, stamp in (("run.sp", start), ("run.log", end)):
+        path = run / name
+        path.write_text("x\n")
+        os.utime(path, (stamp, stamp))
+
+
+def test_sums_and_spans_each_bench(tmp_path, capsys):
+    make_run(tmp_path, "tavis", "read", "tt", 1000.0, 1300.0)
+    make_run(tmp_path, "tavis", "read", "ss_cold", 1060.0, 1480.0)
+    make_run(tmp_path, "tavis", "tail", "tt", 2000.0, 2030.0)
+    times = bench_times.bench_times(tmp_path)
+    assert sorted(times) == [("tavis", "read"), ("tavis", "tail")]
+    assert bench_times.main([str(tmp_path)]) == 0
+    lines = {line.split()[1]: line.split() for line in capsys.readouterr().out.splitlines()[1:-1]}
+    # 300 s and 420 s of runs, from 1000 s to 1480 s
+    assert lines["read"][2:] == ["2", "12.0", "8.0"]
+    assert lines["tail"][2:] == ["1", "0.5", "0.5"]
+
+
+def test_no_runs_fails(tmp_path):
+    assert bench_times.main([str(tmp_path)]) == 1
