@@ -7,9 +7,10 @@ Tavis sense amplifier input offset by bisection of the bitline split
 vsup vdd 0 {vdd}
 
 * CONTROL DRIVERS
-* The mux closes 0.1 ns after SAE rises, as it does through the timer.
+* The mux opens for the split and closes 0.2 ns before SAE rises, so the latch decides on its
+* own nodes with the split frozen, as in a read through the timer.
 vpch pch_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
-vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2.3n 0 2.4n {vdd})
+vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2n 0 2.1n {vdd})
 vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
 vrst rst_in 0 {vdd}
 xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2

@@ -6,14 +6,14 @@ Tavis sense amplifier tail dip over two sense cycles
 vsup vdd 0 {vdd}
 
 * CONTROL DRIVERS
-* Two read cycles of 10 ns start at 1 ns and 11 ns, row 0 first and row 1 second. SAE follows
-* the wordline by 0.15 ns, so that ss_cold at 1.62 V still sees about 100 mV of split.
-* The wordline and mux close 0.1 ns after SAE, as they do through the timer.
+* Two read cycles of 10 ns start at 1 ns and 11 ns, row 0 first and row 1 second. The mux and
+* the wordline close 0.1 ns after the wordline opens, and SAE follows 0.2 ns later on the frozen
+* split, in the order that the timer gives.
 vpch pch_in 0 pwl(0 0 1n 0 1.1n {vdd} 6.3n {vdd} 6.4n 0 11n 0 11.1n {vdd} 16.3n {vdd} 16.4n 0)
-vsel sel_in 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 1.65n 0 1.75n {vdd} 11.3n {vdd} 11.4n 0 11.65n 0 11.75n {vdd})
-vwl0 wl0_in 0 pwl(0 0 1.4n 0 1.5n {vdd} 1.65n {vdd} 1.75n 0)
-vwl1 wl1_in 0 pwl(0 0 11.4n 0 11.5n {vdd} 11.65n {vdd} 11.75n 0)
-vsae sae_in 0 pwl(0 0 1.55n 0 1.65n {vdd} 6n {vdd} 6.1n 0 11.55n 0 11.65n {vdd} 16n {vdd} 16.1n 0)
+vsel sel_in 0 pwl(0 {vdd} 1.3n {vdd} 1.4n 0 1.7n 0 1.8n {vdd} 11.3n {vdd} 11.4n 0 11.7n 0 11.8n {vdd})
+vwl0 wl0_in 0 pwl(0 0 1.4n 0 1.5n {vdd} 1.7n {vdd} 1.8n 0)
+vwl1 wl1_in 0 pwl(0 0 11.4n 0 11.5n {vdd} 11.7n {vdd} 11.8n 0)
+vsae sae_in 0 pwl(0 0 1.9n 0 2n {vdd} 6n {vdd} 6.1n 0 11.9n 0 12n {vdd} 16n {vdd} 16.1n 0)
 vrst rst_in 0 {vdd}
 xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2
 xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
@@ -141,7 +141,10 @@ let edge_first = vecmin(time + (1 - fired * (time lt 10n)))
 let edge_second = vecmin(time + (1 - fired * (time gt 10n)))
 let split_first = 1000 * vecmax((v(blb0) - v(bl0)) * (time eq edge_first))
 let split_second = 1000 * vecmax((v(bl0) - v(blb0)) * (time eq edge_second))
+let latch_first = 1000 * vecmax((v(snb) - v(sn)) * (time eq edge_first))
+let latch_second = 1000 * vecmax((v(sn) - v(snb)) * (time eq edge_second))
 echo "tail: bitline split at sense enable $&split_first mV and $&split_second mV"
+echo "tail: latch-node split at sense enable $&latch_first mV and $&latch_second mV"
 if wrong > 0
   echo "tail: a sense cycle resolved the wrong way or did not finish"
   quit 1

@@ -9,16 +9,16 @@ XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps
 XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMP1
 
 * TAIL AND BOOST
-* The plate edge is timed for a latch split of 0.3 to 0.5 V at ss_cold. An earlier edge
-* mostly speeds the common-mode fall and is restored by the tail switch before regeneration.
-XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ empties the tail from VDD - Vt in about 60 ps of the SAE edge at ss_cold
-XC1 tail boost sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 53 fF, a dip near -0.2 V at tt against the restoring tail switch
-XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ starts the plate's rise once SAE falls
-XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ low trip point, so c1 falls early on the SAE edge
-XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the 11.5 um gate of the last stage
-XI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ rise path only
-XI3P boost c2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ restores the plate before precharge lifts the tail
-XI3N boost c2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ falling plate edge of about 50 ps into the capacitor
+* The plate falls about 0.15 ns after SAE at ss_cold, once the tail has settled and the latch
+* split is 0.3 to 0.5 V. An earlier edge mostly speeds the common-mode fall.
+XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ small, so the boost is not drained at once and SAE stays light; a quarter of it is still drawable
+XC1 tail boost sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ about 9 fF, 11 fF at high capacitance; the sweep's best speed-up per fF inside the boost energy
+XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, three minimum stages set the plate edge just after the tail settles
+XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XI3P boost c2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restores the plate well before precharge lifts the tail
+XI3N boost c2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a slow plate edge boosts as well as a sharp one and dips the tail less
 
 * LATCH-NODE PRECHARGE
 XMPC1 SN PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a 12 fF node needs no more

@@ -90,12 +90,12 @@ def test_bitline_skew_is_found_with_its_sign(tmp_path):
 
 
 def test_input_pair_skew_is_found_with_its_sign(tmp_path):
-    # The SN-side fingers pull harder, so BL0 must start higher. The mux still conducts as the latch
-    # starts and keeps feeding the bitline split into the latch nodes, so a skew inside the latch
-    # reads smaller at the bitlines than its own size, though not by half.
+    # The SN-side fingers pull harder, so BL0 must start higher. The mux is off before SAE, so the
+    # latch nodes hold the whole bitline split and the skew reads close to its own size; the
+    # unskewed PMOS pair takes back about a tenth of it.
     result = run_search(tmp_path, latch=SKEWED_LATCH, params=[("gate_skew", "15m")])
     offset = offset_of(result)
-    assert 7.5 < offset < 15.0
+    assert 12.0 < offset < 15.5
 
 
 def test_design_latch_without_mismatch_is_centred(tmp_path):
