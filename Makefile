@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl test pytest signoff read clean
+.PHONY: all netlists stimulus generated ctrl test pytest signoff read tail_sweep clean
 
 all: ctrl
 
@@ -49,6 +49,12 @@ generated: netlists stimulus
 # MAIN JOB: one read at tt
 read: ctrl
 	signoff sim signoff/tavis.toml read --corner tt
+
+# BOOST SWEEP
+# Tail dip and speed-up with the capacitor at 1 and 4 times and the tail switch at 1 and 1/4,
+# and the amplifier's energy at tt; 14 ngspice runs, three at a time, under build/tail_sweep.
+tail_sweep:
+	$(PYTHON) scripts/tail_sweep.py
 
 # TESTS
 test: generated pytest signoff

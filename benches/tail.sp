@@ -33,8 +33,8 @@ xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 * Each stands for one slice's SAE gates (tail switch, chain input and output latch gates),
 * with its sources and drains on the rails. The wire spans 16 slices of 9.2 um at 0.15 fF/um.
 .subckt sae_gates SAE VDD VSS
-xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=6.52 l=0.15 ad=1.8908 as=1.8908 pd=13.62 ps=13.62
-xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends sae_gates
 xsl1 sae vdd 0 sae_gates
 xsl2 sae vdd 0 sae_gates

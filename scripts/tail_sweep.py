@@ -209,6 +209,37 @@ def energy_deck(pdk, folder, amplifier_file, condition):
     return "\n".join([title] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)) + "\n" + body
 
 
+LATCH_NODE = """
+* LATCH-NODE CAPACITANCE
+* SN steps down 0.1 V with SNB held, precharge, mux and SAE off, as the latch stands at SAE.
+.include {slice}
+vsup vdd 0 {{vdd}}
+vpch pch_n 0 {{vdd}}
+vsel sel_n 0 {{vdd}}
+vsae sae 0 0
+vrst rst_n 0 {{vdd}}
+vsn sn 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n {{vdd-0.1}})
+vsnb snb 0 {{vdd}}
+xdut vdd vdd vdd vdd pch_n sel_n sel_n sae sn snb vdd 0 tavis_slice
+xout sn snb sae rst_n q vdd 0 tavis_dout
+.tran 1p 2n
+.control
+set num_threads=1
+run
+let charge = integ(i(vsn) * (time gt 0.9n))
+let latch_node_ff = 1e15 * charge[length(time) - 1] / 0.1
+echo "latch_node_ff = $&latch_node_ff"
+.endc
+.end
+"""
+
+
+def latch_node_deck(pdk, amplifier_file, condition):
+    _, section, temp, vdd, mim_high = condition
+    lines = ["Tavis latch-node capacitance"] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)
+    return "\n".join(lines) + LATCH_NODE.format(slice=SPICE / "tavis_slice.spice")
+
+
 # RUNS
 def simulate(job):
     name, folder, deck = job
@@ -262,6 +293,9 @@ def main():
     energy_file = energy_folder / "tavis_sa.spice"
     energy_file.write_text(metered(design))
     jobs.append(("energy_tt", energy_folder, energy_deck(pdk, energy_folder, energy_file, ENERGY_CONDITION)))
+    design_file = energy_folder / "tavis_sa_design.spice"
+    design_file.write_text(design)
+    jobs.append(("latch_node_tt", energy_folder, latch_node_deck(pdk, design_file, ENERGY_CONDITION)))
 
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
@@ -310,6 +344,13 @@ def main():
             ("SAE pin (tail switch and chain input)", "sae_fj"),
             ("total", "total_fj"),
         )]
+
+    _, node, node_problem = results[("energy", "latch_node_tt")]
+    if node_problem or "latch_node_ff" not in node:
+        failures += 1
+        energy_rows.append("latch-node capacitance at tt failed")
+    else:
+        energy_rows += ["", f"Latch-node capacitance at tt, precharged, mux off: {node['latch_node_ff']:.1f} fF."]
 
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     report = [f"Tail sweep of {stamp}, `make tail_sweep`, schematic, C at ss_cold {c_react:.2f} fF for 1 x.", ""]

@@ -10,14 +10,14 @@ XMN1A SN gate_sn tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XMN1B SN gate_sn tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second finger of the SN side for the common centroid
 XMN2A SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input pair finger, SNB side
 XMN2B SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second finger of the SNB side
-XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ restores the high node, long enough to keep its mismatch small
-XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMP1
+XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum width, long enough to match; it acts only once the split is large, so it adds little offset and less latch-node load
+XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMP1
 
 * TAIL AND BOOST
 * The plate falls about 0.15 ns after SAE at ss_cold, once the tail has settled and the latch
 * split is 0.3 to 0.5 V. An earlier edge mostly speeds the common-mode fall.
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ small, so the boost is not drained at once and SAE stays light; a quarter of it is still drawable
-XC1 tail boost sky130_fd_pr__cap_mim_m3_1 w=2 l=2  $ about 9 fF, 11 fF at high capacitance; the sweep's best speed-up per fF inside the boost energy
+XC1 tail boost sky130_fd_pr__cap_mim_m3_1 w=3 l=2  $ about 13.5 fF, 16 fF at high capacitance, 30 % faster at ss_cold; total sense energy hardly grows with it
 XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, three minimum stages set the plate edge just after the tail settles
 XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
