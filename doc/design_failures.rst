@@ -43,7 +43,7 @@ tt, 1.8 V, and the plate sagged about 0.4 V while the tail was pulled down.
 Tail dip does not scale with the capacitor
 ------------------------------------------
 
-This one is open. A four times larger capacitor (10 x 10 um) moves the worst tail minimum only
+A four times larger capacitor (10 x 10 um) moves the worst tail minimum only
 from -0.231 V to -0.285 V (ss_cold, 1.98 V; tail bench at all five corners on a copy of the
 project, `signoff sim`, 2026-12-25, schematic), so the planted fault of that slip stays above
 the -0.35 V limit and tail_min can't catch it.
@@ -51,8 +51,14 @@ the -0.35 V limit and tail_min can't catch it.
 - Cause: the tail switch conducts in reverse and clamps the tail, and the charge that the
   plate couples in is limited by the last stage's drive. Variants with a 3 um tail switch or a
   14 um last stage stayed above -0.35 V as well (worst -0.31 V).
-- Next step: make the dip capacitor-limited (a weaker or delayed tail switch, at the cost of
-  the plain latch's speed), or plant a slip that tail_min does see.
+- Outcome: closed by measurement, with the fault left uncaught. The tail sweep
+  (``make tail_sweep``, 2026-12-25 10:23 UTC, schematic, recorded in the boost sweep note)
+  finds the second-cut dip at -0.079 V (ss, -40 C, 1.98 V) and -0.090 V (ff, -40 C, 1.98 V,
+  high MIM capacitance). Four times the capacitor gives -0.106 and -0.103 V, and four times
+  the capacitor with a quarter tail switch gives -0.166 V. The input pair and the tail switch
+  restore the tail whatever the capacitor, so no slip of the capacitor or the switch reaches
+  -0.35 V. The four-times capacitor is planted as a fault on tail_min and stays in as a listed
+  miss. No second boost fault is planted, because the sweep shows no slip below the limit.
 
 Sense and boost energy
 ----------------------
@@ -78,6 +84,16 @@ clock nets.
 - Next step: smaller latch nodes (shorter input devices with the same area through wider
   fingers), a capacitor sized for the dip that the read actually needs, and an earlier SAE
   for a split near 250 mV.
+- Outcome for the sense amplifier: the second cut has 1 um2 a side in the input pair, a
+  0.42 um PMOS pair, a 3 x 2 um capacitor, a 1.68 um tail switch and a minimum chain. The
+  energy run of the tail sweep (``make tail_sweep``, tt, 1.8 V, 2026-12-25 10:23 UTC,
+  schematic) gives 95.1 fJ per amplifier and read: latch supply 42.5, plate charge 25.8,
+  chain 14.6 and SAE pin 12.3 fJ, 1.52 pJ for 16 amplifiers against 277 fJ plus 30 fJ before.
+  The latch node measures 9.3 fF. Against the energy budget for 16 amplifiers the latch
+  supply is 0.06 pJ over (it also carries the tail), the plate 0.11 pJ over and the chain
+  0.08 pJ over. The amplifiers' SAE pins take 0.20 of the 0.25 pJ for SAE, which leaves too
+  little for the output latch's 2.94 um of SAE gate per slice, so SAE stays over its share
+  until the output latch is leaner. The whole macro has not been rerun with these sizes.
 
 Bench that never ran
 --------------------
@@ -140,3 +156,45 @@ port wrote only three words, and in all three those two bits were equal.
 - Fix: each port now writes four words whose bit columns are all sixteen 4-bit codes, and
   every written word is read back; tests/test_bench_programs.py replays every pair of address
   lines and data inputs or outputs of either port.
+
+No split left at the latch nodes
+--------------------------------
+
+The first tail testbench in the freeze-then-sense order closed the wordline and the mux 0.1 ns
+after the wordline's input edge and fired SAE 0.2 ns later. At ss_cold, 1.62 V the latch
+nodes held 2 mV, the bitlines 21 mV, and the first cycle resolved the wrong way
+(``signoff sim signoff/tavis.toml tail --corner ss_cold``, 2026-12-25, schematic).
+
+- Cause: the wordline was still rising through its buffer when the close edge came, so it
+  never opened fully, and the mux closed before the latch nodes had followed the bitlines.
+- Fix: the wordline and mux close 0.2 ns after the wordline's input edge starts, about
+  0.15 ns after the wordline reaches half supply, and SAE follows 0.2 ns later. The latch
+  nodes now hold 107 mV at ss_cold, 1.62 V and 182 mV at sf_cold, 1.62 V (same command at all
+  five corners, 2026-12-25, schematic).
+
+Boost slower than the plain latch
+---------------------------------
+
+With a 0.5 um tail switch the plate fell about 95 ps after SAE at ss_cold, while the tail was
+still near 0.5 V. The boosted latch took 322 ps against 308 ps for the plain one, 4.6 %
+slower (react testbench, ``signoff sim signoff/tavis.toml react --corner ss_cold``,
+2026-12-25, schematic, 1.5 x 1.5 um capacitor).
+
+- Cause: a plate edge before the tail has settled only helps the tail switch empty the tail,
+  which speeds the common-mode fall of both latch nodes, not their split.
+- Fix: a 1.68 um tail switch and a chain of minimum inverters, which puts the plate edge
+  after the tail has settled near ground at ss_cold.
+
+A sharp plate edge costs more than it gives
+-------------------------------------------
+
+With the 1 um PMOS pair and a 2 x 2 um capacitor, a chain with a 3 um last NMOS and a 2 um
+PMOS before it gave a plate edge of about 40 ps, a tail of -0.183 V at ss_cold, 1.98 V and a
+27.8 % speed-up. A minimum chain with a 1 um last NMOS gave -0.066 V and 24.7 %. The large
+chain took 40.2 fJ per read at tt against 13.4 fJ (react and tail testbenches through
+``signoff sim`` and the energy run of the tail sweep script, 2026-12-25, schematic).
+
+- Cause: the boost comes mostly from the charge that the capacitor draws from the latch nodes,
+  and only a little from how fast it is drawn.
+- Fix: the chain is minimum except for its 1 um last NMOS. A larger capacitor buys the same
+  speed-up for less energy (see the boost sweep note).

@@ -1,0 +1,194 @@
+Boost sweep
+===========
+
+The sense amplifier pulls its tail below ground with a cap_mim_m3_1 capacitor whose bottom
+plate is driven by three inverters from SAE. The second cut has a 3 x 2 um capacitor, a
+1.68 um tail switch and a chain of minimum inverters with a 1 um last NMOS. The input pair is
+two 1 x 0.5 um fingers a side, and the PMOS pair is 0.42 x 0.3 um.
+
+The sizes were chosen from the tail sweep below. Every figure on this page is from the
+schematic.
+
+How the sweep runs
+------------------
+
+``make tail_sweep`` runs ``scripts/tail_sweep.py``. It writes its decks under
+``build/tail_sweep`` from the design amplifier and the tail and react testbenches, and runs
+ngspice directly, three runs at a time, 14 runs in all:
+
+- the capacitor at 1 and 4 times its area (the width scaled, as a width typed for the total
+  would be) and the tail switch at 1 and 1/4 of its width;
+- the tail testbench at ss, -40 C, 1.98 V and at ff, -40 C, 1.98 V, both with high MIM
+  capacitance;
+- the react testbench for each of the four amplifiers at ss_cold (ss, -40 C, 1.62 V, high MIM
+  capacitance), with the plain latch given the same tail switch;
+- one energy run and one latch-node capacitance run of the design amplifier at tt, 1.8 V, 27 C.
+
+Each deck loads the kit's combined library with ``.lib sky130.lib.spice ss`` (or ``ff``,
+``tt``). The kit has no section for high MIM capacitance. Its parameter set
+``continuous/parameters_cap_high.spice``, included after the section, raises the area
+capacitance from 2.0 to 2.23 fF/um2 and the edge growth from 0.15 to 0.245 um. The 1 x 1 um
+capacitor then measures 3.457 fF against 2.645 fF.
+
+The tail figures are the lowest tail voltage over both sense cycles, the time after SAE at
+which the tail first falls below 0.1 V, and the time after SAE at which the plate crosses half
+supply. With the larger capacitors the falling tail drags the plate down through the
+capacitor, so the plate crosses half supply early there. Speed-up per fF divides the speed-up
+by the capacitance at ss_cold.
+
+Results
+-------
+
+Run of 2026-12-25 10:23 UTC, ``make tail_sweep``, schematic. All 14 runs finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor
+     - C at ss_cold (fF)
+     - Tail switch
+     - Condition
+     - tail_min (V)
+     - Tail below 0.1 V (ps)
+     - Plate edge (ps)
+     - Boosted / plain (ps)
+     - Speed-up (%)
+     - Speed-up per fF (%)
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1 x (1.68 um)
+     - ss, -40 C, 1.98 V
+     - -0.079
+     - 90
+     - 70
+     - 199.8 / 291.8
+     - 31.5
+     - 1.94
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1 x (1.68 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.090
+     - 50
+     - 40
+     - 199.8 / 291.8
+     - 31.5
+     - 1.94
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1/4 (0.42 um)
+     - ss, -40 C, 1.98 V
+     - -0.043
+     - 125
+     - 110
+     - 205.8 / 304.1
+     - 32.3
+     - 1.99
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1/4 (0.42 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.101
+     - 70
+     - 60
+     - 205.8 / 304.1
+     - 32.3
+     - 1.99
+   * - 4 x (12 x 2 um)
+     - 61.3
+     - 1 x (1.68 um)
+     - ss, -40 C, 1.98 V
+     - -0.106
+     - 90
+     - 50
+     - 113.6 / 291.8
+     - 61.1
+     - 1.00
+   * - 4 x (12 x 2 um)
+     - 61.3
+     - 1 x (1.68 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.103
+     - 55
+     - 30
+     - 113.6 / 291.8
+     - 61.1
+     - 1.00
+   * - 4 x (12 x 2 um)
+     - 61.3
+     - 1/4 (0.42 um)
+     - ss, -40 C, 1.98 V
+     - -0.166
+     - 125
+     - 110
+     - 162.8 / 304.1
+     - 46.5
+     - 0.76
+   * - 4 x (12 x 2 um)
+     - 61.3
+     - 1/4 (0.42 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.166
+     - 70
+     - 60
+     - 162.8 / 304.1
+     - 46.5
+     - 0.76
+
+The react times are at ss_cold, 1.62 V, with a 40 mV split, so each amplifier has one react
+figure for its two tail rows.
+
+Energy of one read at tt, 1.8 V, per amplifier, from the same run. The deck is the tail
+testbench with zero-volt sources inside a copy of the amplifier, on the latch supply (PMOS
+pair and latch-node precharge), the chain supply, the SAE pin and the plate. It integrates
+over the first read cycle, from precharge release to the next precharge release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - fJ per amplifier
+     - 16 amplifiers (pJ)
+     - Budget (pJ)
+   * - Latch supply (latch nodes and tail)
+     - 42.5
+     - 0.680
+     - 0.62 (latch nodes)
+   * - Boost capacitor (plate charge)
+     - 25.8
+     - 0.412
+     - 0.3
+   * - Chain
+     - 14.6
+     - 0.234
+     - 0.15 (tails and chains)
+   * - SAE pin (tail switch and chain input, 2.52 um of gate)
+     - 12.3
+     - 0.196
+     - 0.25 (all of SAE)
+   * - Total
+     - 95.1
+     - 1.522
+     -
+
+The latch node measures 9.3 fF at tt with precharge, mux and SAE off (SN stepped 0.1 V with
+SNB held, the output latch attached).
+
+What the sweep shows
+--------------------
+
+- The dip is shallow and grows far less than the capacitor. Four times the capacitor moves
+  the worst tail minimum from -0.090 to -0.106 V, and with a quarter tail switch to -0.166 V.
+  No slip in the sweep reaches the -0.35 V limit of the specification.
+- The boost works by the charge that the capacitor draws from both latch nodes through the
+  input pair once the tail has settled, not by the depth of the dip. The speed-up follows the
+  capacitor, while the dip hardly moves.
+- Speed-up per fF falls as the capacitor grows (1.94 % at 1 x, 1.00 % at 4 x). Runs before
+  this sweep with the same amplifier and other capacitors (react testbench by
+  ``signoff sim signoff/tavis.toml react --corner ss_cold``, energy deck of this script at tt,
+  2026-12-25, schematic) gave 27.1 % and 94.4 fJ at 2 x 2 um, and 29.5 % and 94.7 fJ at
+  2.5 x 2 um, against 31.6 % and 95.1 fJ at 3 x 2 um. The plate charge replaces charge that the
+  tail switch would otherwise take from the latch nodes, so the total hardly moves. We chose
+  3 x 2 um, the smallest of these that gives 30 %.
+- A quarter tail switch gives a larger speed-up against its own plain latch, but both latches
+  are slower (205.8 against 199.8 ps boosted). The 1.68 um switch was kept for access time.
