@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl test pytest signoff read tail_sweep clean
+.PHONY: all netlists stimulus generated ctrl layout test pytest signoff read tail_sweep clean
 
 all: ctrl
 
@@ -33,6 +33,19 @@ build/tavis_ctrl.spice: build/tavis_ctrl.v scripts/verilog_to_spice.py signoff/t
 	@for cell in $$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' $@ | sort -u); do \
 	  grep -q "name = \"$$cell\"" signoff/tavis.toml || { echo "$$cell is not a [[cell]] of signoff/tavis.toml"; rm -f $@; exit 1; }; \
 	done
+
+# SLICE LAYOUT
+# The boosted slice and its plain reference, drawn by one Magic script.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/tavis_slice.gds build/layout/tavis_slice_plain.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/tavis_slice.tcl
+	rm -f $(LAYOUT)
+	mkdir -p build/layout
+	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
+	@for gds in $(LAYOUT); do test -s $$gds || { echo "$$gds not written, see build/layout/magic.log"; exit 1; }; done
 
 # GENERATED NETLISTS AND STIMULUS (committed)
 netlists:
@@ -66,7 +79,7 @@ pytest: ctrl
 # four at a time fit in 24 GB.
 JOBS ?= 4
 
-signoff: ctrl
+signoff: ctrl layout
 	signoff run signoff/tavis.toml -j $(JOBS)
 	signoff run signoff/tavis_slice.toml -j $(JOBS)
 
