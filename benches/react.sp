@@ -1,34 +1,8 @@
 Tavis boosted sense amplifier against the plain latch at a 40 mV split
 .include ../spice/tavis_slice.spice
+.include ../spice/tavis_slice_plain.spice
+.include ../spice/tavis_sa_plain.spice
 .option num_threads=1
-
-* PLAIN REFERENCE
-* Copy of tavis_sa without the coupling capacitor. The chain stays, so SAE carries the same load.
-.subckt tavis_sa_plain SN SNB SAE PCH_N VDD VSS
-XMN1A SN SNB tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1B SN SNB tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2A SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2B SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3P boost c2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3N boost c2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPC1 SN PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC2 SNB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEQ SN PCH_N SNB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends tavis_sa_plain
-
-.subckt tavis_slice_plain BL0 BLB0 BL1 BLB1 PCH_N SEL0_N SEL1_N SAE SN SNB VDD VSS
-xpre0 BL0 BLB0 PCH_N VDD tavis_precharge
-xpre1 BL1 BLB1 PCH_N VDD tavis_precharge
-xmux BL0 BLB0 BL1 BLB1 SEL0_N SEL1_N SN SNB VDD tavis_colmux
-xsa SN SNB SAE PCH_N VDD VSS tavis_sa_plain
-.ends tavis_slice_plain
 
 * SUPPLY
 vsup vdd 0 {vdd}
