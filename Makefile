@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout test pytest signoff read tail_sweep clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read tail_sweep clean
 
 all: ctrl
 
@@ -46,6 +46,10 @@ $(LAYOUT): layout/tavis_slice.tcl
 	mkdir -p build/layout
 	$(MAGIC) $< > build/layout/magic.log 2>&1 < /dev/null
 	@for gds in $(LAYOUT); do test -s $$gds || { echo "$$gds not written, see build/layout/magic.log"; exit 1; }; done
+
+# Picture of the slice for the documentation (committed)
+picture: build/layout/tavis_slice.gds
+	$(PYTHON_EXE) scripts/slice_png.py $< doc/tavis_slice.png
 
 # GENERATED NETLISTS AND STIMULUS (committed)
 netlists:
