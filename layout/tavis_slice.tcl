@@ -1,7 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tavis_slice.tcl
-# Writes build/layout/tavis_slice.gds and build/layout/tavis_slice_plain.gds.
-
 set out build/layout
 file mkdir $out
 snap internal

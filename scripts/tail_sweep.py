@@ -76,9 +76,9 @@ def switch_width(text):
 
 
 def plain_copy(amplifier):
-    """The react bench's plain latch: the amplifier's devices less the capacitor."""
+    """The react bench's plain latch: the amplifier's devices less the capacitor and chain."""
     devices = [line.split("$")[0].rstrip() for line in amplifier.splitlines()
-               if line.startswith("X") and not line.startswith("XC1")]
+               if line.startswith("X") and not line.startswith(("XC1", "XI"))]
     return devices
 
 
@@ -189,12 +189,10 @@ def tail_deck(pdk, folder, amplifier_file, condition):
 
 def react_deck(pdk, folder, amplifier_file, amplifier, condition):
     _, section, temp, vdd, mim_high = condition
-    bench = (BENCHES / "react.sp").read_text()
-    start = bench.index(".subckt tavis_sa_plain")
-    end = bench.index(".ends tavis_sa_plain")
-    plain = bench[start:end].splitlines()
-    old = "\n".join(line for line in plain if line.startswith("X"))
-    new = "\n".join(plain_copy(amplifier))
+    # The plain latch follows the swept amplifier, in place of the design's plain latch.
+    old = f".include {(SPICE / 'tavis_sa_plain.spice').resolve()}"
+    new = "\n".join([".subckt tavis_sa_plain SN SNB SAE PCH_N VDD VSS"] + plain_copy(amplifier)
+                    + [".ends tavis_sa_plain"])
     title, body = deck_body(BENCHES / "react.sp", [(old, new)])
     return "\n".join([title] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)) + "\n" + body
 
