@@ -198,3 +198,50 @@ chain took 40.2 fJ per read at tt against 13.4 fJ (react and tail testbenches th
   and only a little from how fast it is drawn.
 - Fix: the chain is minimum except for its 1 um last NMOS. A larger capacitor buys the same
   speed-up for less energy (see the boost sweep note).
+
+SAE kick on one latch node in the first drawing
+-----------------------------------------------
+
+The first drawing of the slice coupled SAE to SNB with 0.62 fF of wiring and to SN with
+0.21 fF, and its latch nodes carried 6.55 fF and 6.32 fF of wiring, 3.6 % apart
+(``signoff extract signoff/tavis_slice.toml``, 2026-12-25, extracted). A rising SAE would kick
+SNB alone by roughly 0.4 fF x 1.8 V over the node, a systematic offset of tens of mV.
+
+- Cause: the SAE line ran 0.45 um above the upper route over the input pair, which carried
+  SNB, and the SAE drop to the chain ran down between the two SNB drains. The lower route
+  saw only the VSS rail.
+- Fix: a VSS shield between the SAE line and the upper route, at the gap at which the VSS
+  rail runs below the lower route. SAE reaches the chain down the slice's left edge and
+  across both latch-node tracks alike on metal 3 above the VSS rail, and a dummy stub mirrors
+  its last drop beside SNB. The routes over the input pair were exchanged so that the end
+  fingers' drains, which face the dummies, sit on the rail side. The latch nodes now total
+  12.33 fF and 12.38 fF with their devices, 0.43 % apart, and SAE couples 0.32 fF and 0.27 fF
+  (latch_cap bench, ``signoff sim signoff/tavis_slice.toml latch_cap --corner tt``,
+  2026-12-25, extracted).
+
+Latch-node split below the aim on the extracted slice
+-----------------------------------------------------
+
+With the drawn slice the latch nodes hold 70 mV and 60 mV at SAE in the two cycles at
+ss_cold, 1.62 V, against the 100 to 250 mV aim, while the bitlines hold 342 mV and 324 mV
+(tail deck of the slice configuration,
+``signoff sim signoff/tavis_slice.toml tail --corner ss_cold``, 2026-12-25, extracted).
+
+- Cause: each drawn latch node is 12.3 fF against 7.0 fF on the schematic (latch_cap bench
+  at tt, extracted and ``--schematic``), so the charge that the mux passes before it closes
+  moves the node less.
+- Outcome: open. The sense still resolves the right way at every corner and both supplies.
+  A longer mux window or wider mux devices would restore the split at the cost of SEL_N
+  energy.
+
+Boost speed-up lower on the extracted slices
+--------------------------------------------
+
+The boosted slice reacts in 285.8 ps against 379.1 ps for the plain slice at a 40 mV split,
+24.6 % faster, against 32.0 % on the schematic (react bench,
+``signoff sim signoff/tavis.toml react --corner ss_cold`` with both slices extracted and on
+the schematic, 2026-12-25). The specification's 20 % is met, the 30 % design aim is not.
+
+- Cause: the wiring adds about 5 fF to each latch node, which the same coupled charge from
+  the capacitor moves less.
+- Outcome: open against the aim.
