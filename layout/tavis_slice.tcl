@@ -220,7 +220,7 @@ proc draw_slice {cell boosted} {
         via1 $x $yt
         via2 $x $yt
     }
-    R m3 0.77 [expr {$yt - 0.15}] [expr {2 * $xc - 2.3}] [expr {$yt + 0.15}]
+    R m3 0.77 [expr {$yt - 0.15}] 8.9 [expr {$yt + 0.15}]
 
     # Sources, dummies and tail switch to VSS
     set yvss [expr {$yn - 0.95}]
@@ -275,13 +275,14 @@ proc draw_slice {cell boosted} {
 
         # SAE to the first inverter
         # Down the left edge, across both latch-node tracks alike on metal 3 over the VSS
-        # rail, then down to the chain; a dummy stub mirrors the last drop for SNB.
+        # rail, then down to the chain. A dummy stub on the SNB side gives SNB the coupling
+        # that the last drop and the first gate give SN; its place was set from extraction.
         set xsae [expr {$ax1 - 0.115}]
-        set xdummy [expr {2 * $xc - $xsae}]
+        set xdummy [expr {2 * $xc - $xsae + 0.25}]
         via1flat 0.2 [expr {$ysae + 0.02}]
         R m2 0.1 $yvss 0.3 $ysae
         via2 0.2 $yvss
-        R m3 0.2 [expr {$yvss - 0.15}] [expr {$xb + 0.4}] [expr {$yvss + 0.15}]
+        R m3 0.2 [expr {$yvss - 0.15}] 8.9 [expr {$yvss + 0.15}]
         foreach x [list $xsae $xdummy] {
             via2 $x $yvss
         }
