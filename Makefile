@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl test pytest signoff read clean
+.PHONY: all netlists stimulus generated ctrl test pytest signoff read energy column clean
 
 all: ctrl
 
@@ -21,7 +21,7 @@ ctrl: build/tavis_ctrl.spice
 
 build/tavis_ctrl.v: rtl/tavis_ctrl.sv
 	mkdir -p build
-	yosys -q -l build/tavis_ctrl.yosys.log -p "read_slang $<; synth -top tavis_ctrl; \
+	yosys -q -l build/tavis_ctrl.yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $<; synth -top tavis_ctrl; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  splitnets -ports -format __; opt_clean -purge; stat -liberty $(LIBERTY); \
@@ -49,6 +49,16 @@ generated: netlists stimulus
 # MAIN JOB: one read at tt
 read: ctrl
 	signoff sim signoff/tavis.toml read --corner tt
+
+# ENERGY BY BLOCK TYPE: the read bench at tt with a meter on each block type's supply
+energy: ctrl
+	$(PYTHON) scripts/energy_breakdown.py build
+	$(PYTHON) scripts/run_deck.py build/energy/energy.sp --corner tt
+	$(PYTHON) scripts/energy_breakdown.py report build/decks/energy.tt/energy.raw
+
+# COLUMN: frozen read, write and precharge restore of one slice
+column:
+	for corner in tt ss_cold sf_cold; do $(PYTHON) scripts/run_deck.py benches/column.sp --corner $$corner || exit 1; done
 
 # TESTS
 test: generated pytest signoff

@@ -32,10 +32,18 @@ module tavis_ctrl (
   end
 
   // DATA REGISTERS
-  // Loaded on writes only, so a read cycle spends no energy on them.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // A kit clock gate passes the clock to them on writes only, so a read clocks none of them.
+  logic d_clk;
+
+  sky130_fd_sc_hd__dlclkp_1 data_clock_gate (
+      .CLK (clk),
+      .GATE(en & we),
+      .GCLK(d_clk)
+  );
+
+  always_ff @(posedge d_clk or negedge rst_n) begin
     if (!rst_n) d_q <= '0;
-    else if (en && we) d_q <= d;
+    else d_q <= d;
   end
 
   // REPLICA REFERENCE
