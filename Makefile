@@ -50,13 +50,15 @@ generated: netlists stimulus
 read: ctrl
 	signoff sim signoff/tavis.toml read --corner tt
 
-# ENERGY BY BLOCK TYPE: the read bench at tt with a meter on each block type's supply
+# ENERGY BY BLOCK TYPE
+# The read bench at tt with a zero-volt meter on each block type's supply, both ports.
 energy: ctrl
 	$(PYTHON) scripts/energy_breakdown.py build
 	$(PYTHON) scripts/run_deck.py build/energy/energy.sp --corner tt
 	$(PYTHON) scripts/energy_breakdown.py report build/decks/energy.tt/energy.raw
 
-# COLUMN: frozen read, write and precharge restore of one slice
+# COLUMN
+# Frozen read, write and precharge restore of one slice; sf_cold is the hardest write.
 column:
 	for corner in tt ss_cold sf_cold; do $(PYTHON) scripts/run_deck.py benches/column.sp --corner $$corner || exit 1; done
 

@@ -140,3 +140,119 @@ port wrote only three words, and in all three those two bits were equal.
 - Fix: each port now writes four words whose bit columns are all sixteen 4-bit codes, and
   every written word is read back; tests/test_bench_programs.py replays every pair of address
   lines and data inputs or outputs of either port.
+
+Output latch energy and SAE load
+--------------------------------
+
+The first output latch took 1.31 pJ of a lone port A read, against 0.6 pJ in the budget for
+all 16 bits with every Q toggling. Each bit put 2.1 um of NMOS and 0.84 um of PMOS gate on
+SAE through a NAND3 and a NAND2, hung 1.9 um skewed inverters on each latch node, and flipped
+a set-reset latch whose pull-ups fought the SAE-gated stacks until the other side followed.
+
+- Cause: the SAE gating and the set-reset latch were sized for speed alone, and the fight
+  cost charge on every change of Q.
+- Fix: the set and clear pull-downs share one 0.42 um SAE device, so a bit puts a single gate
+  on SAE. Each side of the holding latch has its pull-up in series with a device driven by
+  the same input inverter as the stack that pulls that side down, so the latch flips without
+  a fight. Input inverters and latch are minimum width, and the driver is 1 and 0.5 um.
+- Result: 0.558 pJ of a lone port A read and 0.554 pJ of port B for the 16 output latches
+  (`make energy` at tt, 2026-12-25, schematic). In the column deck (`make column`, schematic,
+  2026-12-25) one bit takes 33.5 fJ a read at tt, averaged over a read that raises Q and one
+  that lowers it, about 0.1 fJ in the write cycle, holds Q through the write and the idle
+  cycle, and is cleared by RST_N. SAE to Q is 0.38 ns rising and 0.53 ns falling at ss_cold,
+  and the inverter on the winning latch node stays below 65 mV through the read at tt,
+  ss_cold and sf_cold, common-mode dip included.
+
+Latch nodes behind the frozen bitlines
+--------------------------------------
+
+This one is open in the timer. With the wordline and the column mux closing together once
+the bitline split has reached 250 mV, the latch nodes held only 67 mV at ss_cold, 42 mV at
+sf_cold and 87 mV at tt (column deck with 1.5 um mux devices and the freeze moved to that
+split, schematic, 2026-12-25).
+
+- Cause: the bitline falls about 10 mV/ps under the wordline, and the latch node trails it
+  through the mux with a time constant of R C_latch, some tens of ps. A mux that closes with
+  the wordline keeps that lag out of the latch.
+- Wider devices barely help: 52, 67, 75 and 89 mV at ss_cold for 1, 1.5, 2 and 3 um, at 5.4,
+  7.7, 10.0 and 14.3 fJ of SEL_N charge a slice.
+- Fix: close the mux 0.1 ns after the wordline, so the latch nodes share the charge of the held
+  bitlines before SAE. The same deck then gives 195, 218 and 229 mV at ss_cold for 1, 1.5 and
+  2 um, 197 mV at sf_cold and 236 mV at tt for 1.5 um. The mux stays at 1.5 um, 9.9 fJ of
+  SEL_N a slice at tt. The column deck now closes the mux 0.1 ns after the wordline
+  (mux_after); the timer has to do the same.
+
+The minimum precharge is not at risk. In the same runs a 250 mV split is restored to within
+10 mV of VDD 0.46 ns after PCH_N falls at ss_cold (0.47 ns at sf_cold), and a written bitline
+0.88 ns after at ss_cold and 0.90 ns at sf_cold, against the 4 ns that the deck leaves of the
+5 ns low phase. The split left at the next clock edge is below 1 uV.
+
+Port registers clocked on every read
+------------------------------------
+
+The first cut's 24 port flops took 0.59 pJ of a lone read, although D loads on writes only:
+every D flop was clocked in every cycle and held its value through a mux.
+
+- Fix: a sky130_fd_sc_hd__dlclkp_1 clock gate enabled by EN and WE clocks the 16 D flops on
+  writes only, and their hold muxes are gone. A read clocks the EN, WE and A flops, the
+  replica pair and the clock gate.
+- Result: 0.309 pJ of a lone port A read and 0.330 pJ of port B (`make energy` at tt,
+  2026-12-25, schematic), still above the 0.2 pJ share. A scratch deck of tavis_ctrl alone
+  at tt with 5 fF on each output (schematic, 2026-12-25, not kept) took 0.20 to 0.27 pJ a
+  read cycle with the address held, about 25 fJ for each of the eight flops and the clock
+  gate; the read bench also changes every address bit on every read. en_q drives nothing in
+  tavis_port, so its flop could go if the port's pin lists drop it.
+
+Read energy by block type
+-------------------------
+
+This one is open. `make energy` runs the read bench at tt with a zero-volt meter on each block
+type's supply in both ports and averages the two lone reads of each port. The table holds its
+run of 2026-12-25 (schematic) with the output latch and registers above, the 1.5 um mux, the
+minimum precharge and the second cut's starting sense amplifier, but still the first-cut timer
+and row decoder without the freeze, so the bitlines fell 1.17 V by SAE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block type
+     - budget (pJ)
+     - port A (pJ)
+     - port B (pJ)
+   * - registers
+     - 0.2
+     - 0.309
+     - 0.330
+   * - timer (CLKI and replica, PCH_N, SEL_N, SAE)
+     - 1.08
+     - 1.724
+     - 1.722
+   * - row decoder
+     - 0.5
+     - 0.661
+     - 0.712
+   * - slices (latch nodes, boost, bitlines, tails)
+     - 1.27
+     - 4.620
+     - 4.619
+   * - write drivers
+     - 0
+     - 0
+     - 0
+   * - output latches
+     - 0.6
+     - 0.558
+     - 0.554
+   * - blocks
+     - 3.65
+     - 7.871
+     - 7.937
+   * - whole macro
+     -
+     - 7.913
+     - 7.939
+
+The read bench on the same netlists (`signoff sim signoff/tavis.toml read --corner tt`,
+2026-12-25, schematic) gave energy_a_pj 7.913 and energy_b_pj 7.939, which the whole-macro
+line repeats, against the 4 pJ limit. In the column deck at tt a slice takes 12.7 fJ from
+PCH_N, 9.9 fJ from SEL_N and 17.8 fJ from SAE.
