@@ -44,16 +44,16 @@ def statements(text):
 
 
 # DECK
-def metered_port():
+def metered_port(text):
     out, seen = [], set()
-    for line in statements(PORT.read_text()):
+    for line in statements(text):
         words = line.split()
         if words and words[0].lower().startswith("x"):
             subckt = words[-1]
             if subckt not in BLOCKS:
-                sys.exit(f"energy_breakdown: {words[0]} is a {subckt}, which has no block type")
+                raise ValueError(f"{words[0]} is a {subckt}, which has no block type")
             if words[1:-1].count("VDD") != 1:
-                sys.exit(f"energy_breakdown: {words[0]} does not reach VDD exactly once")
+                raise ValueError(f"{words[0]} does not reach VDD exactly once")
             kind = BLOCKS[subckt][0]
             seen.add(kind)
             line = " ".join([words[0]] + [f"vdd_{kind}" if word == "VDD" else word for word in words[1:]])
@@ -77,7 +77,7 @@ def absolute(text, folder, renames=None):
 
 def build():
     FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "tavis_port.spice").write_text(metered_port())
+    (FOLDER / "tavis_port.spice").write_text(metered_port(PORT.read_text()))
     macro = absolute((BENCH.parent / "macro.inc").read_text(), BENCH.parent,
                      {"../spice/tavis_port.spice": str(FOLDER / "tavis_port.spice")})
     (FOLDER / "macro.inc").write_text(macro)
@@ -97,9 +97,8 @@ def build():
 
 
 # REPORT
-def report(rawfile):
-    program = json.loads(PROGRAM.read_text())
-    plot = raw.read(rawfile, plotname="transient")
+def energies(plot, program):
+    """pJ per lone read of each port: every block type, then the whole macro."""
     time = plot["time"]
     supply = plot[program["vdd_node"]]
     edges = [edge * 1e-9 for edge in program["edges_ns"]]
@@ -107,31 +106,38 @@ def report(rawfile):
 
     def per_read(current, port):
         cycles = program["lone_reads"][port]
+        if not cycles:
+            raise wave.MeasureError(f"no lone reads marked for port {port}")
         total = sum(wave.integral(time, supply * current, edges[cycle], edges[cycle] + period) for cycle in cycles)
         return total / len(cycles) * 1e12
 
-    failed = False
+    found = {}
     for port in "ab":
-        print(f"port {port}, pJ per lone read")
-        print(f"{'block':16s} {'measured':>9s} {'budget':>7s}")
-        total = 0.0
-        for kind, budget in BLOCKS.values():
+        found[port] = {}
+        for kind, _ in BLOCKS.values():
             name = f"i(v.xdut.xport{port}.vmeter_{kind})"
             if name not in plot:
-                sys.exit(f"energy_breakdown: {name} missing from {rawfile}")
-            energy = per_read(plot[name], port)
-            total += energy
-            print(f"{kind:16s} {energy:9.3f} {budget:7.2f}")
+                raise wave.MeasureError(f"{name} missing from the raw file")
+            found[port][kind] = per_read(plot[name], port)
         # A source delivering current reads negative in ngspice.
-        macro = per_read(-plot[f"i({program['supply_source']})"], port)
-        print(f"{'blocks':16s} {total:9.3f} {sum(b for _, b in BLOCKS.values()):7.2f}")
-        print(f"{'whole macro':16s} {macro:9.3f}")
-        print(f"energy_{port}_blocks_pj = {total:.4g}")
-        print(f"energy_{port}_macro_pj = {macro:.4g}")
-        if total <= 0 or macro <= 0:
-            failed = True
-    if failed:
-        sys.exit("energy_breakdown: a total is not positive, check the meters' sign")
+        found[port]["whole macro"] = per_read(-plot[f"i({program['supply_source']})"], port)
+    return found
+
+
+def report(rawfile):
+    found = energies(raw.read(rawfile, plotname="transient"), json.loads(PROGRAM.read_text()))
+    for port, energy in found.items():
+        blocks = sum(energy[kind] for kind, _ in BLOCKS.values())
+        print(f"port {port}, pJ per lone read")
+        print(f"{'block':16s} {'measured':>9s} {'budget':>7s}")
+        for kind, budget in BLOCKS.values():
+            print(f"{kind:16s} {energy[kind]:9.3f} {budget:7.2f}")
+        print(f"{'blocks':16s} {blocks:9.3f} {sum(b for _, b in BLOCKS.values()):7.2f}")
+        print(f"{'whole macro':16s} {energy['whole macro']:9.3f}")
+        print(f"energy_{port}_blocks_pj = {blocks:.4g}")
+        print(f"energy_{port}_macro_pj = {energy['whole macro']:.4g}")
+        if blocks <= 0 or energy["whole macro"] <= 0:
+            raise wave.MeasureError(f"port {port} totals are not positive, check the meters' sign")
 
 
 def main():
@@ -141,13 +147,13 @@ def main():
     step = sub.add_parser("report")
     step.add_argument("rawfile")
     args = parser.parse_args()
-    if args.step == "build":
-        build()
-    else:
-        try:
+    try:
+        if args.step == "build":
+            build()
+        else:
             report(args.rawfile)
-        except (OSError, raw.RawError, wave.MeasureError) as error:
-            sys.exit(f"energy_breakdown: {error}")
+    except (OSError, ValueError, KeyError, raw.RawError, wave.MeasureError) as error:
+        sys.exit(f"energy_breakdown: {error}")
 
 
 if __name__ == "__main__":
