@@ -202,6 +202,10 @@ every D flop was clocked in every cycle and held its value through a mux.
   read cycle with the address held, about 25 fJ for each of the eight flops and the clock
   gate; the read bench also changes every address bit on every read. en_q drives nothing in
   tavis_port, so its flop could go if the port's pin lists drop it.
+- The gated data flops settle later than the replica flop (0.87 against 0.44 ns from the
+  clock at ss_cold in the same scratch deck), still ahead of the write drivers. The pattern
+  bench at sf_cold (`signoff sim signoff/tavis.toml pattern --corner sf_cold`, 2026-12-25,
+  schematic) wrote and read with 0 bit errors, and the traffic bench at tt with 0.
 
 Read energy by block type
 -------------------------
