@@ -1,7 +1,7 @@
 .subckt tavis_dout SN SNB SAE RST_N Q VDD VSS
 
 * LATCH-NODE INVERTERS
-XSP setx SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum; trips near 0.8 V, well under the dip of the winning latch node
+XSP setx SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum; on the winning latch node its output stays under 65 mV through the common-mode dip
 XSN setx SNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XRP rstx SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XSP
 XRN rstx SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XSN
