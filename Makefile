@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read tail_sweep clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read tail_sweep energy column clean
 
 all: ctrl
 
@@ -21,7 +21,7 @@ ctrl: build/tavis_ctrl.spice
 
 build/tavis_ctrl.v: rtl/tavis_ctrl.sv
 	mkdir -p build
-	yosys -q -l build/tavis_ctrl.yosys.log -p "read_slang $<; synth -top tavis_ctrl; \
+	yosys -q -l build/tavis_ctrl.yosys.log -p "read_liberty -lib $(LIBERTY); read_slang $<; synth -top tavis_ctrl; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
 	  hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  splitnets -ports -format __; opt_clean -purge; stat -liberty $(LIBERTY); \
@@ -72,6 +72,18 @@ read: ctrl
 # and the amplifier's energy at tt; 14 ngspice runs, three at a time, under build/tail_sweep.
 tail_sweep:
 	$(PYTHON) scripts/tail_sweep.py
+
+# ENERGY BY BLOCK TYPE
+# The read bench at tt with a zero-volt meter on each block type's supply, both ports.
+energy: ctrl
+	$(PYTHON) scripts/energy_breakdown.py build
+	$(PYTHON) scripts/run_deck.py build/energy/energy.sp --corner tt
+	$(PYTHON) scripts/energy_breakdown.py report build/decks/energy.tt/energy.raw
+
+# COLUMN
+# Frozen read, write and precharge restore of one slice; sf_cold is the hardest write.
+column:
+	for corner in tt ss_cold sf_cold; do $(PYTHON) scripts/run_deck.py benches/column.sp --corner $$corner || exit 1; done
 
 # TESTS
 test: generated pytest signoff
