@@ -15,6 +15,10 @@ save v(xdut.bla0) v(xdut.blab0) v(xdut.bla1) v(xdut.blab1) v(xdut.bla30) v(xdut.
 save v(xdut.blb0) v(xdut.blbb0) v(xdut.blb1) v(xdut.blbb1) v(xdut.blb30) v(xdut.blbb30) v(xdut.blb31) v(xdut.blbb31)
 save v(xdut.xporta.sae) v(xdut.xporta.sn0) v(xdut.xporta.snb0) v(xdut.xporta.sn15) v(xdut.xporta.snb15)
 save v(xdut.xportb.sae) v(xdut.xportb.sn0) v(xdut.xportb.snb0) v(xdut.xportb.sn15) v(xdut.xportb.snb15)
+* ACCESS SEGMENTS AND FREEZE
+save v(xdut.xporta.clki) v(xdut.xporta.wlen) v(xdut.xporta.wloff_n) v(xdut.wla0) v(xdut.wla7)
+save v(xdut.xportb.clki) v(xdut.xportb.wlen) v(xdut.xportb.wloff_n) v(xdut.wlb0) v(xdut.wlb7)
+save v(xdut.xporta.dwl) v(xdut.xporta.sel0_n) v(xdut.xporta.sel1_n) v(xdut.xportb.dwl) v(xdut.xportb.sel0_n) v(xdut.xportb.sel1_n)
 run
 write read.raw
 .endc

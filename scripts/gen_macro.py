@@ -35,8 +35,8 @@ def port():
             + names("a", 4, "_q") + names("d", BITS, "_q") + ["rep_q", "rep_old", "VDD", "VSS"])
     out.append(f"xctrl {wrap(ctrl)} tavis_ctrl")
     out += ["", "* TIMER AND ROW DECODER"]
-    out.append("xtimer CLK rep_q rep_old we_q a0_q dwl clki pch_n wlen sae sel0_n sel1_n wcol0 wcol1 VDD VSS tavis_timer")
-    out.append(f"xrowdec a1_q a2_q a3_q wlen {' '.join(names('WL', ROWS))} dwl VDD VSS tavis_rowdec")
+    out.append("xtimer CLK rep_q rep_old we_q a0_q dwl clki pch_n wlen wloff_n sae sel0_n sel1_n wcol0 wcol1 VDD VSS tavis_timer")
+    out.append(f"xrowdec a1_q a2_q a3_q wlen wloff_n {' '.join(names('WL', ROWS))} dwl VDD VSS tavis_rowdec")
     out += ["", "* COLUMN SLICES, WRITE DRIVERS AND OUTPUTS"]
     for bit in range(BITS):
         even, odd = 2 * bit, 2 * bit + 1

@@ -33,17 +33,18 @@ def both(a, b):
 
 
 # READ
-# Rows 0 and 7 at both column parities, so bits 0 and 15 sit in the far columns. Every read
-# changes every Q bit, both ports together first, then each port with the other clock stopped.
+# Rows 0 and 7 at both column parities, so bits 0 and 15 sit in the far columns. Every Q bit
+# toggles on every read.
 
 def read_bench():
     preload = [0x0000] * WORDS
     preload[0] = preload[14] = MASK
     cycles = [both(read(0), read(14)), both(read(15), read(1)),
-              both(read(14), read(0)), both(read(1), read(15)),
+              both(read(14), read(14)), both(read(1), read(1)),
               both(read(0), STOP), both(read(15), STOP),
               both(STOP, read(0)), both(STOP, read(15))]
     notes = ["Rows 0 and 7, both column parities, every Q bit toggles on every read.",
+             "Cycles 3 and 4 read one row on both ports (row 7 holding ones, row 0 holding zeros).",
              "Cycles 5 and 6 read port A alone and cycles 7 and 8 port B alone, for energy."]
     return preload, cycles, notes
 

@@ -74,7 +74,7 @@ def bit_errors(run, log):
     return errors
 
 
-def access(run, port):
+def read_delays(run, port):
     delays = []
     for cycle, op in run.reads(port):
         now = run.checks.get((port, cycle))
@@ -96,10 +96,46 @@ def access(run, port):
                                      after=start, before=stop, last=True)
             except MeasureError:
                 raise MeasureError(f"q{port}{bit} has no {edge} crossing in cycle {cycle}") from None
-            delays.append((f"q{port}{bit} cycle {cycle}", (settled - start) * 1e9))
+            delays.append((f"q{port}{bit} cycle {cycle}", settled - start, cycle, settled))
     if not delays:
         raise MeasureError(f"no read on port {port} changes a Q bit")
-    return worst(delays, "max")[1]
+    return delays
+
+
+def access(run, port):
+    return worst([(label, delay * 1e9) for label, delay, _, _ in read_delays(run, port)], "max")[1]
+
+
+# The read that sets the access figure, cut at the 50 % point of each net on the way from the
+# clock pin to Q. The trigger is WLOFF_N, which freezes the mux and the wordlines.
+SEGMENTS = (("clki", "xdut.xport{port}.clki", "rise"),
+            ("wlen", "xdut.xport{port}.wlen", "rise"),
+            ("wordline", "xdut.wl{port}{row}", "rise"),
+            ("trigger", "xdut.xport{port}.wloff_n", "fall"),
+            ("sae", "xdut.xport{port}.sae", "rise"))
+
+
+def access_segments(run, port):
+    delays = read_delays(run, port)
+    label, _ = worst([(label, delay) for label, delay, _, _ in delays], "max")
+    _, _, cycle, settled = next(entry for entry in delays if entry[0] == label)
+    row = row_of(run.program[cycle][port].address)
+    start = run.clock_edge(port, cycle)
+    stop = run.edges[cycle] + run.period / 2
+
+    times = [start]
+    for name, node, edge in SEGMENTS:
+        vector = run.vector(node.format(port=port, row=row))
+        try:
+            times.append(wave.cross(run.time, vector, run.half, edge, after=start, before=stop))
+        except MeasureError:
+            raise MeasureError(f"{node.format(port=port, row=row)} has no {edge} crossing "
+                               f"in cycle {cycle}") from None
+    times.append(settled)
+
+    names = [name for name, _, _ in SEGMENTS] + ["q"]
+    return [(f"access_{port}_{name}_ns", (later - earlier) * 1e9)
+            for name, earlier, later in zip(names, times, times[1:])]
 
 
 def split(run, latch):
@@ -169,13 +205,16 @@ def figures(bench, run, log):
                  ("latch_split_mv", lambda: split(run, latch=True)),
                  ("energy_a_pj", lambda: energy(run, "a")),
                  ("energy_b_pj", lambda: energy(run, "b"))]
+        for port in PORTS:
+            plan.append((f"access_{port}_segments", lambda port=port: access_segments(run, port)))
     if bench == "pattern":
         plan += [("wl_unselected_max_v", lambda: wordline_unselected(run))]
 
     results, failures = [], []
     for name, measure in plan:
         try:
-            results.append((name, measure()))
+            value = measure()
+            results += value if isinstance(value, list) else [(name, value)]
         except (MeasureError, ValueError) as error:
             failures.append(f"{name}: {error}")
     return results, failures
