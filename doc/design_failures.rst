@@ -140,3 +140,75 @@ port wrote only three words, and in all three those two bits were equal.
 - Fix: each port now writes four words whose bit columns are all sixteen 4-bit codes, and
   every written word is read back; tests/test_bench_programs.py replays every pair of address
   lines and data inputs or outputs of either port.
+
+Sense trigger through the SAE latch
+-----------------------------------
+
+The first version of the freeze took the dummy wordline through the old NAND3 (DWL, read,
+CLKI) and the set-reset latch, and turned the mux off through WLEN and the select gates. In a
+read at ss_cold (read bench, `signoff sim signoff/tavis.toml read --corner ss_cold`,
+2026-12-25, schematic) the trigger fell 0.26 ns after the wordline, the select rose 0.38 ns
+after it, and the latch nodes had split 340 to 435 mV at SAE.
+
+- Cause: a three-high stack, a latch node loaded by every freeze gate and two more gates stood
+  between DWL and the select drivers.
+- Fix: two NAND2 gates on DWL and the read signal drive WLOFF_N and the pull-ups of the select
+  drivers directly, and the latch only holds SAE. Both gates stay low until WLEN has dropped
+  DWL, and by then the predecode and the select gates are closed. In the same bench the
+  trigger now falls 0.07 to 0.11 ns and the select rises 0.17 to 0.21 ns after the wordline.
+
+Slow wordline-off through a shared footer
+-----------------------------------------
+
+The first wordline-off input was one footer transistor under all eight row gates, with a third
+pull-up on each gate output. In a bench of the timer and row decoder with a row's access gates
+and wire on every wordline (ngspice, ss_cold, 2026-12-25, schematic) the selected wordline fell
+392 ps after WLOFF_N, and the bitlines went on falling meanwhile.
+
+- Cause: with the footer off the pull-up also charged the footer node and the stack nodes of
+  every row whose predecode input was high (they rose to 0.63 V), and it only began once
+  WLOFF_N was a threshold below VDD.
+- Fix: the WLOFF_N device sits at the top of each row gate's stack, so the pull-up lifts the
+  gate output alone. The wordline now falls 217 ps after WLOFF_N at ss_cold and 154 ps at tt
+  in the same bench.
+
+Frozen split wider than its window
+----------------------------------
+
+This one is open. With the freeze, the latch-node split at SAE over the twelve reads of the
+read bench (both ports, rows 0 and 7, both polarities, same-row reads) spans the ranges below
+(read bench, `signoff sim`, one run per corner, 2026-12-25, schematic). The aim is 100 to
+250 mV at every corner. The least split of every corner is inside it, and the largest is
+above it at every corner but fs_hot.
+
+======== =========================== =======================
+corner   latch-node split, mV        bitline split, mV
+======== =========================== =======================
+tt       164 to 285                  1144 to 1531
+ss_cold  126 to 282                  993 to 1353
+sf_cold  202 to 274                  1258 to 1525
+ff_hot   212 to 324                  1168 to 1659
+fs_hot   147 to 208                  672 to 988
+======== =========================== =======================
+
+- Cause: the split at the latch nodes grows about 4 mV/ps when the mux turns off, and the
+  selected wordline's 50 % point moves by up to 30 ps against the dummy's from read to read
+  (10 to 40 ps behind it at ss_cold). Reads of a zero (the odd words of the bench) also split
+  about 60 mV more than reads of a one at the same timing. The spread between corners is
+  smaller than the spread between reads at one corner.
+- Next step: the replica bitline column, which times the freeze from a bitline that falls with
+  the cell current of the same row.
+
+Bitlines not frozen near 250 mV
+-------------------------------
+
+This one is open. The wordline falls 150 to 160 ps after the trigger at tt, and by SAE the
+falling bitline has dropped 1.1 to 1.5 V (read bench at tt, 2026-12-25, schematic), against an
+aim of 350 mV at most.
+
+- Cause: a cell discharges its bitline at about 5 mV/ps at tt, so 250 mV is reached about 50 ps
+  after the wordline's 50 % point, before the dummy wordline can even trip its gates. The
+  wordline-off path (trigger gate, row gate pull-up, driver) takes three gates after that.
+- Next step: the bitline energy stays near 1 pJ per read with this cell (32 bitlines of
+  14 fF restored by about 1.3 V at 1.8 V), so it must be found elsewhere in the budget or
+  the read current lowered.
