@@ -119,3 +119,16 @@ def test_deck_runs_to_the_end_of_its_program(name):
     stop = tran[0][2].lower()
     assert stop.endswith("n")
     assert float(stop[:-1]) == pytest.approx(load(name)["stop_ns"])
+
+
+def test_read_bench_covers_its_cases_in_ten_cycles():
+    bench = load("read")
+    program = [{port: Op.parse(entry[port]) for port in PORTS} for entry in bench["program"]]
+    assert len(program) <= 10
+    rows = {port: {op[port].address >> 1 for op in program if op[port].kind == "read"}
+            for port in PORTS}
+    assert all({0, 7} <= seen for seen in rows.values())
+    same_row = [ops for ops in program if all(ops[p].kind == "read" for p in PORTS)
+                and ops["a"].address >> 1 == ops["b"].address >> 1]
+    assert {ops["a"].address >> 1 for ops in same_row} == {0, 7}
+    assert bench["lone_reads"]["a"] and bench["lone_reads"]["b"]
