@@ -1,108 +1,7 @@
 Tavis sense amplifier input offset by bisection of the bitline split
 .include ../spice/tavis_slice.spice
-.option num_threads=1
-.param split=0
-
-* SUPPLY
-vsup vdd 0 {vdd}
-
-* CONTROL DRIVERS
-* The mux opens for the split and closes 0.2 ns before SAE rises, so the latch decides on its
-* own nodes with the split frozen, as in a read through the timer.
-vpch pch_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
-vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2n 0 2.1n {vdd})
-vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
-vrst rst_in 0 {vdd}
-xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2
-xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
-xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
-xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-
-* BITLINE SPLIT
-* split is v(bl0) - v(blb0) once settled. The lower line falls by |split| and the other stays at VDD, as in a read.
-vbl bl_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-(abs(split)-split)/2})
-vblb blb_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-(abs(split)+split)/2})
-rbl bl_src bl0 2k
-rblb blb_src blb0 2k
+.include offset.inc
 
 * DEVICE UNDER TEST
 xdut bl0 blb0 bl1 blb1 pch_n sel0_n vdd sae sn snb vdd 0 tavis_slice
-cbl0 bl0 0 10f
-cblb0 blb0 0 10f
-cbl1 bl1 0 10f
-cblb1 blb1 0 10f
-
-* NEXT STAGE
-xout sn snb sae rst_n q vdd 0 tavis_dout
-xlp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln qb q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cq q 0 5f
-cqb qb 0 1f
-
-.ic v(sn)={vdd} v(snb)={vdd} v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xdut.xsa.tail)=0 v(xout.qn)={vdd} v(xout.qi)=0
-.tran 5p 4.3n
-
-.control
-set num_threads=1
-save v(vdd) v(sn) v(snb)
-
-* BRACKET
-* The offset is the split at which the latch flips: below it SN falls, above it SNB falls.
-* Both ends must resolve fully and in opposite directions, or no figure is printed.
-set low = -0.05
-set high = 0.05
-set ends = ( $low $high )
-foreach end $ends
-  alterparam split = $end
-  reset
-  run
-  let last = length(time) - 1
-  if time[last] < 4.29e-9
-    echo "offset: transient stopped early at split $end"
-    quit 1
-  end
-  let decision = v(sn)[last] - v(snb)[last]
-  if abs(decision) < 0.5 * v(vdd)[last]
-    echo "offset: latch unresolved at split $end"
-    quit 1
-  end
-  if $end < 0
-    if decision > 0
-      echo "offset: search not bracketed, SNB falls at split $end"
-      quit 1
-    end
-  else
-    if decision < 0
-      echo "offset: search not bracketed, SN falls at split $end"
-      quit 1
-    end
-  end
-  destroy all
-end
-
-* BISECTION
-* Nine halvings leave a 0.2 mV interval.
-repeat 9
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam split = $middle
-  reset
-  run
-  let last = length(time) - 1
-  if time[last] < 4.29e-9
-    echo "offset: transient stopped early at split $middle"
-    quit 1
-  end
-  let decision = v(sn)[last] - v(snb)[last]
-  if decision < 0
-    set low = $middle
-  else
-    set high = $middle
-  end
-  destroy all
-end
-
-let offset = 500 * ($low + $high)
-echo "offset_mv = $&offset"
-.endc
 .end

@@ -25,16 +25,16 @@ xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 * SAE DRIVER
 * Copy of the output stage of the port timer, so that the edge at the slice matches the macro.
 xsdp1 saeb saeq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SAE LOAD OF THE OTHER 15 SLICES
 * Each stands for one slice's SAE gates (tail switch, chain input and output latch gates),
 * with its sources and drains on the rails. The wire spans 16 slices of 9.2 um at 0.15 fF/um.
 .subckt sae_gates SAE VDD VSS
-xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ tail switch 1.68, chain input 0.42, output latch foot 0.42 um
+xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ chain input pull-up
 .ends sae_gates
 xsl1 sae vdd 0 sae_gates
 xsl2 sae vdd 0 sae_gates

@@ -23,8 +23,8 @@ xbsae sae_in 0 0 vdd vdd saeq sky130_fd_sc_hd__buf_2
 * SAE DRIVER
 * Copy of the output stage of the port timer, so that the edge at the slice matches the macro.
 xsdp1 saeb saeq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SAE LOAD
@@ -32,8 +32,8 @@ xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 * latch gates), with its sources and drains on the rails. The wire spans 16 slices of 9.2 um
 * at 0.15 fF/um.
 .subckt sae_gates SAE VDD VSS
-xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ tail switch 1.68, chain input 0.42, output latch foot 0.42 um
+xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ chain input pull-up
 .ends sae_gates
 xsl1 sae vdd 0 sae_gates
 xsl2 sae vdd 0 sae_gates
@@ -51,8 +51,7 @@ xsl13 sae vdd 0 sae_gates
 xsl14 sae vdd 0 sae_gates
 xsl15 sae vdd 0 sae_gates
 csae sae 0 22f
-xoutsaen 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78  $ this slice's output latch SAE gates, NAND3 and NAND2 pull-downs (1.26 + 0.84 um)
-xoutsaep vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ and their pull-ups (2 x 0.42 um)
+xoutsae 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ this slice's output latch SAE foot
 
 * DEVICE UNDER TEST
 xdut bl0 blb0 bl1 blb1 pch_n sel0_n vdd sae sn snb vdd 0 tavis_slice
@@ -123,16 +122,17 @@ cwl0 wl0 0 22.5f
 cwl1 wl1 0 22.5f
 
 * LATCH-NODE LOAD
-* The output latch's skewed input inverters (pull-up 0.42 um, pull-down 1.5 um), each into
-* the gates of its NAND, and 5 um of wire at 0.15 fF/um down to the latch.
+* The output latch's minimum input inverters, each into its SAE-gated pull-down (0.42 um) and
+* the holding latch's series pull-up (0.84 um on setx, 0.42 um on rstx), and 5 um of wire at
+* 0.15 fF/um down to the latch.
 xrp rstx sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrn rstx sn 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrn rstx sn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp setx snb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn setx snb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrg 0 rstx 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NAND2 pull-down gate
-xrgp vdd rstx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NAND2 pull-up gate
-xsg 0 setx 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ NAND3 pull-down gate
-xsgp vdd setx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NAND3 pull-up gate
+xsn setx snb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrg 0 rstx 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear pull-down gate
+xrgp vdd rstx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series pull-up gate on the qi side
+xsg 0 setx 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ set pull-down gate
+xsgp vdd setx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ series pull-up gate on the qn side
 csn sn 0 0.75f
 csnb snb 0 0.75f
 

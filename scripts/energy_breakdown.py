@@ -84,7 +84,13 @@ def build():
 
     # The leaf blocks come from the sign-off cell list, as the sign-off decks get them.
     cells = tomllib.loads(CONFIG.read_text())["cell"]
-    leaves = [f".include {ROOT / cell['schematic']}" for cell in cells if cell.get("schematic")]
+    files = []
+    for cell in cells:
+        schematic = cell.get("schematic") or []
+        for path in [schematic] if isinstance(schematic, str) else schematic:
+            if path not in files:
+                files.append(path)
+    leaves = [f".include {ROOT / path}" for path in files]
 
     lines = absolute(BENCH.read_text(), BENCH.parent, {"macro.inc": str(FOLDER / "macro.inc")}).splitlines()
     deck = [lines[0] + " (energy by block type)"] + leaves

@@ -138,7 +138,7 @@ def access_segments(run, port):
             for name, earlier, later in zip(names, times, times[1:])]
 
 
-def split(run, latch):
+def split(run, latch, statistic="min"):
     splits = []
     for port in PORTS:
         for cycle, op in run.reads(port):
@@ -160,7 +160,7 @@ def split(run, latch):
                 splits.append((f"{true} cycle {cycle}", abs(difference) * 1000))
     if not splits:
         raise MeasureError("no reads in the program")
-    return worst(splits, "min")[1]
+    return worst(splits, statistic)[1]
 
 
 def energy(run, port):
@@ -203,6 +203,8 @@ def figures(bench, run, log):
                  ("access_b_ns", lambda: access(run, "b")),
                  ("split_mv", lambda: split(run, latch=False)),
                  ("latch_split_mv", lambda: split(run, latch=True)),
+                 ("latch_split_max_mv", lambda: split(run, latch=True, statistic="max")),
+                 ("split_max_mv", lambda: split(run, latch=False, statistic="max")),
                  ("energy_a_pj", lambda: energy(run, "a")),
                  ("energy_b_pj", lambda: energy(run, "b"))]
         for port in PORTS:
