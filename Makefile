@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read tail_sweep energy column clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read tail_sweep energy column crossings clean
 
 all: ctrl
 
@@ -72,6 +72,13 @@ read: ctrl
 # and the amplifier's energy at tt; 14 ngspice runs, three at a time, under build/tail_sweep.
 tail_sweep:
 	$(PYTHON) scripts/tail_sweep.py
+
+# CROSSINGS
+# The shortest benches at the crossings of the specification's ranges outside the corner set:
+# two reads, four tail runs, two read-margin sets and six schematic tail decks with the MIM
+# set apart from the transistor corner, recorded in doc/crossings.rst.
+crossings: ctrl layout
+	$(PYTHON) scripts/crossings.py
 
 # ENERGY BY BLOCK TYPE
 # The read bench at tt with a zero-volt meter on each block type's supply, both ports.

@@ -16,7 +16,7 @@ BENCHES = ROOT / "benches"
 CAPACITOR_SCALES = (1, 4)
 SWITCH_SCALES = (1, 0.25)
 
-# (name, kit section, temperature, supply, high MIM capacitance)
+# (name, kit section, temperature, supply, MIM capacitance: True for high, "low", or False for nominal)
 TAIL_CONDITIONS = (
     ("ss_cold_1v98", "ss", -40, 1.98, True),
     ("ff_cold_1v98_mim_high", "ff", -40, 1.98, True),
@@ -111,11 +111,12 @@ def metered(amplifier):
 
 
 # DECKS
-def header(pdk, section, temp, vdd, mim_high):
+def header(pdk, section, temp, vdd, mim):
     lines = [f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}"]
-    if mim_high:
-        # The kit raises MIM capacitance through its cap parameter set, not a section of its own.
-        lines.append(f".include {pdk}/libs.tech/combined/continuous/parameters_cap_high.spice")
+    if mim:
+        # The kit moves MIM capacitance through its cap parameter sets, not a section of its own.
+        level = "low" if mim == "low" else "high"
+        lines.append(f".include {pdk}/libs.tech/combined/continuous/parameters_cap_{level}.spice")
     lines += [
         f".include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         f".temp {temp}",
@@ -182,29 +183,29 @@ echo "total_fj = $&total_fj"
 
 
 def tail_deck(pdk, folder, amplifier_file, condition):
-    _, section, temp, vdd, mim_high = condition
+    _, section, temp, vdd, mim = condition
     title, body = deck_body(BENCHES / "tail.sp", [("\n.endc", TAIL_TIMING)])
-    return "\n".join([title] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)) + "\n" + body
+    return "\n".join([title] + header(pdk, section, temp, vdd, mim) + blocks(amplifier_file)) + "\n" + body
 
 
 def react_deck(pdk, folder, amplifier_file, amplifier, condition):
-    _, section, temp, vdd, mim_high = condition
+    _, section, temp, vdd, mim = condition
     # The plain latch follows the swept amplifier, in place of the design's plain latch.
     old = f".include {(SPICE / 'tavis_sa_plain.spice').resolve()}"
     new = "\n".join([".subckt tavis_sa_plain SN SNB SAE PCH_N VDD VSS"] + plain_copy(amplifier)
                     + [".ends tavis_sa_plain"])
     title, body = deck_body(BENCHES / "react.sp", [(old, new)])
-    return "\n".join([title] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)) + "\n" + body
+    return "\n".join([title] + header(pdk, section, temp, vdd, mim) + blocks(amplifier_file)) + "\n" + body
 
 
 def energy_deck(pdk, folder, amplifier_file, condition):
-    _, section, temp, vdd, mim_high = condition
+    _, section, temp, vdd, mim = condition
     title, body = deck_body(BENCHES / "tail.sp", [
         ("save v(xdut.xsa.tail)", "save i(v.xdut.xsa.vlatch) i(v.xdut.xsa.vchain) i(v.xdut.xsa.vplate) "
                                   "i(v.xdut.xsa.vsae) v(xdut.xsa.tail)"),
         ("\n.endc", ENERGY),
     ])
-    return "\n".join([title] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)) + "\n" + body
+    return "\n".join([title] + header(pdk, section, temp, vdd, mim) + blocks(amplifier_file)) + "\n" + body
 
 
 LATCH_NODE = """
@@ -233,8 +234,8 @@ echo "latch_node_ff = $&latch_node_ff"
 
 
 def latch_node_deck(pdk, amplifier_file, condition):
-    _, section, temp, vdd, mim_high = condition
-    lines = ["Tavis latch-node capacitance"] + header(pdk, section, temp, vdd, mim_high) + blocks(amplifier_file)
+    _, section, temp, vdd, mim = condition
+    lines = ["Tavis latch-node capacitance"] + header(pdk, section, temp, vdd, mim) + blocks(amplifier_file)
     return "\n".join(lines) + LATCH_NODE.format(slice=SPICE / "tavis_slice.spice")
 
 
