@@ -102,9 +102,18 @@ pytest: ctrl
 # four at a time fit in 24 GB.
 JOBS ?= 4
 
+# The slice configurations run beside the macro's, on their own cores and logs, and all three
+# verdicts are printed and must pass or stand open.
 signoff: ctrl layout
-	signoff run signoff/tavis.toml -j $(JOBS)
-	signoff run signoff/tavis_slice.toml -j $(JOBS)
+	mkdir -p build
+	signoff run signoff/tavis_slice.toml -j 1 > build/signoff_slice.log 2>&1 & slice=$$!; \
+	signoff run signoff/tavis_slice_plain.toml -j 1 > build/signoff_slice_plain.log 2>&1 & plain=$$!; \
+	signoff run signoff/tavis.toml -j $(JOBS); main=$$?; \
+	wait $$slice; slice=$$?; wait $$plain; plain=$$?; \
+	cat build/signoff_slice.log build/signoff_slice_plain.log; \
+	echo "verdicts: tavis $$main, tavis_slice $$slice, tavis_slice_plain $$plain"; \
+	test $$main -eq 0 && test $$slice -eq 0 && test $$plain -eq 0
+	$(PYTHON) scripts/bench_times.py build/signoff
 
 clean:
 	rm -rf build

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported the faults they could show.
 The plan was fixed for each, and no limit of the specification was eased.
-A second reading of the plan added the last two cases (S1 and S2).
+A second reading of the plan added the cases S1 and S2. After the first circuit ran at every
+corner, a reviewer who had no part in the plan read the netlists, benches and figures and
+added T1 to T4, and the second cut was built against them.
 Each case names the bench or run that exercises it.
 
 .. list-table::
@@ -76,3 +78,23 @@ Each case names the bench or run that exercises it.
      - medium
      - Two runs per corner, one for each polarity, each writing all 16 words (half per port, halves exchanged between runs) and reading all 16 on both ports.
      - pattern and pattern_inverse benches (rows checkerboard and checkerboard_inverse); ``tests/test_bench_programs.py`` checks that each run reads all 16 words on both ports and that the write halves are exchanged
+   * - T1
+     - Energy at tt with the plan's sizes is 4.3 to 4.7 pJ against the 4 pJ limit: the bitlines go on falling for three stages after SAE, the latch nodes are 30 fF, PCH_N and the timer nets are large, and all 16 output latches toggle.
+     - high
+     - Energy budget rebuilt net by net (3.65 pJ). One trigger from the dummy wordline turns the mux and the wordlines off, the latch node is about 12 fF with 1 um2 a side in the input pair, the mux devices are 1.5 um, precharge is minimum, the D registers sit behind a kit clock gate and the output latch puts one gate a bit on SAE. The limit is still missed, because the cell empties its bitline at about 5 mV/ps and the wordline can't close within 70 ps of opening; the row stands in the pending list with its attempts.
+     - ``make energy`` (breakdown by block type against the budget); read bench ``energy_a_pj`` and ``energy_b_pj`` in the CI run
+   * - T2
+     - The tail dip is not a capacitive divider, because the input pair and the reversed tail switch restore the tail within the plate edge. A divider rule sizes the capacitor below the kit's minimum and predicts a dip six times too deep, and the four-times capacitor fault would stay uncaught.
+     - high
+     - Capacitor, tail switch and chain sized from a tail sweep (capacitor at 1 and 4 times, switch at 1 and 1/4, ss at -40 C and 1.98 V, ff at -40 C and 1.98 V with high MIM capacitance). The four-times capacitor is planted in the amplifier and the drawing script alike and stays in as a listed miss, and no boost slip in the sweep reaches -0.35 V, so no second one is planted.
+     - ``make tail_sweep`` (doc/tail_sweep.rst); the coupling_capacitor_4x fault run of tail_min in the CI run; ``make crossings`` for MIM against MOS skew
+   * - T3
+     - A trigger from a dummy wordline with no wire resistance fires 0.26 to 0.39 ns after the wordline at ss_cold, while the latch-node window of 100 to 250 mV is only 45 to 110 ps wide; the dummy runs early because all its channels sit at VDD, and no read reads one row on both ports.
+     - medium
+     - Freeze, then sense. Two NAND2 gates on the dummy wordline turn the mux selects off and the row gates off through a wordline-off input at the top of each row gate's stack, and SAE follows on the frozen split. Half the dummy's access channels are at VSS, and the read bench reads one row on both ports.
+     - read bench at all five corners (``latch_split_mv``, ``latch_split_max_mv``, ``split_mv``, access by segment) in the CI run
+   * - T4
+     - CI time: 133 CPU minutes in 39 minutes, and the plan's 180 CPU minutes would pass its own ceiling before the second cut's new work.
+     - medium
+     - At most 150 CPU minutes in all. The three configurations run at once, the faults rerun only short benches (tail, rnm, LVS), and each bench's CPU and wall time is printed at the end of ``make test``.
+     - the clean-clone CI run, whose bench times and CPU time the README records

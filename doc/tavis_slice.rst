@@ -58,14 +58,17 @@ Extracted figures
 -----------------
 
 The latch nodes' total capacitance comes from the latch_cap bench of the slice
-configuration, which drives a 1 A AC current into one node with the other held.
+configuration, which drives a 1 A AC current into one node with the other held
+(``signoff sim signoff/tavis_slice.toml latch_cap --corner tt,ss_cold,ff_hot``, 2026-12-25,
+extracted). The row latch_node_match of the slice configuration prints the tt figure in every
+sign-off run as a design aim of 2 %.
 
 ================================ ======== ======== ===========
 Figure                           tt       ss_cold  ff_hot
 ================================ ======== ======== ===========
-SN (fF)                          12.33    12.46    13.73
-SNB (fF)                         12.38    12.52    13.79
-SN against SNB (%)               -0.43    -0.42    -0.40
+SN (fF)                          12.33    12.47    13.74
+SNB (fF)                         12.44    12.57    13.84
+SN against SNB (%)               -0.85    -0.84    -0.77
 ================================ ======== ======== ===========
 
 The schematic gives 6.96 fF a node, so the drawing adds about 5.4 fF of wiring to each.

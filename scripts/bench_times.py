@@ -17,8 +17,14 @@ def bench_times(root):
     for deck in sorted(root.glob("*/spec/*/*/run.sp")):
         run = deck.parent
         key = (run.parts[-4], run.parts[-2])
-        start, end = run_span(run)
-        benches.setdefault(key, []).append((start, end))
+        benches.setdefault(key, []).append(run_span(run))
+
+    # FAULT RUNS
+    # A fault reruns its row's bench in a patched copy, under faults/NAME/run.
+    for deck in sorted(root.glob("*/faults/*/run/spec/*/*/run.sp")):
+        run = deck.parent
+        key = (run.parts[-7], f"{run.parts[-5]}:{run.parts[-2]}")
+        benches.setdefault(key, []).append(run_span(run))
     return benches
 
 
@@ -34,14 +40,14 @@ def main(argv=None):
 
     # Each run is one single-threaded ngspice process, so the sum of its runs' wall times
     # stands for a bench's CPU time; the span is first start to last end.
-    print(f"{'configuration':<14} {'bench':<16} {'runs':>4} {'run sum min':>11} {'span min':>8}")
+    print(f"{'configuration':<18} {'bench':<36} {'runs':>4} {'run sum min':>11} {'span min':>8}")
     total = 0.0
     for (config, bench), runs in sorted(benches.items()):
         busy = sum(end - start for start, end in runs)
         span = max(end for _, end in runs) - min(start for start, _ in runs)
         total += busy
-        print(f"{config:<14} {bench:<16} {len(runs):>4} {busy / 60:>11.1f} {span / 60:>8.1f}")
-    print(f"{'all':<14} {'':<16} {sum(map(len, benches.values())):>4} {total / 60:>11.1f}")
+        print(f"{config:<18} {bench:<36} {len(runs):>4} {busy / 60:>11.1f} {span / 60:>8.1f}")
+    print(f"{'all':<18} {'':<36} {sum(map(len, benches.values())):>4} {total / 60:>11.1f}")
     return 0
 
 

@@ -31,3 +31,15 @@ def test_sums_and_spans_each_bench(tmp_path, capsys):
 
 def test_no_runs_fails(tmp_path):
     assert bench_times.main([str(tmp_path)]) == 1
+
+
+def test_fault_runs_are_listed_apart(tmp_path, capsys):
+    make_run(tmp_path, "tavis", "tail", "tt", 2000.0, 2030.0)
+    fault = tmp_path / "tavis" / "faults" / "wide_capacitor" / "run" / "spec" / "tail" / "ss_cold"
+    fault.mkdir(parents=True)
+    for name, stamp in (("run.sp", 3000.0), ("run.log", 3090.0)):
+        (fault / name).write_text("x\n")
+        os.utime(fault / name, (stamp, stamp))
+    times = bench_times.bench_times(tmp_path)
+    assert times[("tavis", "tail")] == [(2000.0, 2030.0)]
+    assert times[("tavis", "wide_capacitor:tail")] == [(3000.0, 3090.0)]
