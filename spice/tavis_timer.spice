@@ -3,8 +3,8 @@
 * CLOCK BUFFER
 XCP0 clkn CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; first stage, light pin load
 XCN0 clkn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; first stage
-XCP1 CLKI clkn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 25 register clock pins and the timer, near 80 fF
-XCN1 CLKI clkn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; clock fall
+XCP1 CLKI clkn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nine register clock pins and the timer's own gates, near 40 fF
+XCN1 CLKI clkn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; clock fall
 
 * PRECHARGE TIMING
 * Precharge turns off with the clock but comes back on only after a long-channel chain, so the wordline has closed first.
@@ -83,8 +83,8 @@ XDN2 col1 col0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * selects are closed. The latch holds SAE until the clock falls.
 XEP0 WLOFF_N DWL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, trips below mid-rail
 XEP1 WLOFF_N rd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the row gates on in writes
-XEN0 WLOFF_N DWL es0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight freeze devices and pull-ups with wire
-XEN1 es0 rd VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stack
+XEN0 WLOFF_N DWL es0 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; eight freeze pull-ups and stack devices with wire; wide, so the wordline falls soon after the mux closes
+XEN1 es0 rd VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; stack
 XEP2 muxoff_n DWL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak pull-up, trips below mid-rail
 XEP3 muxoff_n rd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; no freeze in writes
 XEN2 muxoff_n DWL es1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; two select drivers and the latch
@@ -99,10 +99,10 @@ XLN2 saeqn saeq ls1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 XLN3 ls1 CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; latch stack
 
 * SENSE ENABLE
-XSP0 saeb saeq VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SAE predriver, falling SAE at the clock fall
-XSN0 saeb saeq VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE predriver, rising SAE
-XSP1 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 16 tail switches, chains and output gates, near 150 fF
-XSN1 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; SAE fall
+XSP0 saeb saeq VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; SAE predriver, falling SAE at the clock fall
+XSN0 saeb saeq VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; SAE predriver, rising SAE
+XSP1 SAE saeb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 16 tail switches, chains and output gates with their wire, near 150 fF; 10 um for a light saeb
+XSN1 SAE saeb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; SAE fall
 
 * COLUMN MUX SELECT
 * Each select is on only through WLEN of a read and turns off with the freeze, so the mux never
@@ -115,10 +115,10 @@ XAN1 ma0 col0 ma1 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=
 XAN2 ma1 rd VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; three-high stack
 XAP3 m0b m0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; predriver
 XAN3 m0b m0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; predriver
-XAP4 SEL0_N muxoff_n VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 32 mux gates of 1.5 um, off one gate after the trigger
+XAP4 SEL0_N muxoff_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 32 mux gates of 1.5 um, off one gate after the trigger; 6 um keeps muxoff_n light and widens the latch-node split
 XAP5 SEL0_N m0b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mux off outside a read
 XAN4 SEL0_N m0b sa0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mux on, late input at the output
-XAN5 sa0 muxoff_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stack
+XAN5 sa0 muxoff_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stack, mux on is not timed
 XBP0 m1 rd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND3 pull-up
 XBP1 m1 col1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND3 pull-up
 XBP2 m1 WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND3 pull-up
@@ -127,10 +127,10 @@ XBN1 mb0 col1 mb1 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=
 XBN2 mb1 rd VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; three-high stack
 XBP3 m1b m1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; predriver
 XBN3 m1b m1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; predriver
-XBP4 SEL1_N muxoff_n VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 32 mux gates of 1.5 um
+XBP4 SEL1_N muxoff_n VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as XAP4
 XBP5 SEL1_N m1b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mux off outside a read
 XBN4 SEL1_N m1b sb0 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mux on
-XBN5 sb0 muxoff_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stack
+XBN5 sb0 muxoff_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stack
 
 * WRITE COLUMN ENABLE
 XFP0 w0 WE_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND3 pull-up
