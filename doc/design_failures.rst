@@ -437,3 +437,132 @@ aim of 350 mV at most.
 - Next step: the bitline energy stays near 1 pJ per read with this cell (32 bitlines of
   14 fF restored by about 1.3 V at 1.8 V), so it must be found elsewhere in the budget or
   the read current lowered.
+
+Read energy, third attempt
+--------------------------
+
+This one is still open. With the drawn slices the read bench gave 7.22 pJ per port A read at
+tt against the 4 pJ limit (`signoff sim signoff/tavis.toml read --corner tt --out
+build/runs/read_base_tt`, 2026-12-25, extracted slices). The slices, their cells and the
+output latch stay as they are, so we looked for the rest in the timer and the row decoder.
+
+We metered the supply of every pull-up tree in the timer and row decoder by the net it drives,
+in a scratch deck of one port: registers, timer, row decoder and one slice with its 16 cells,
+the other 15 slices and 31 columns as lumped gates (`scripts/run_deck.py` at tt, 2026-12-25,
+schematic, deck not kept). The charge per read, averaged over three reads, is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - before (fJ)
+     - after (fJ)
+   * - dummy wordline and its gate copies (DWL, dwlb, dp1, dp1n, dp1l)
+     - 475
+     - 277
+   * - SAE, saeb and saeq
+     - 380
+     - 339
+   * - SEL0_N and SEL1_N
+     - 221
+     - 198
+   * - muxoff_n
+     - 202
+     - 105
+   * - WLOFF_N
+     - 123
+     - 163
+   * - CLKI and clkn
+     - 116
+     - 97
+   * - wordlines and row gate outputs
+     - 308
+     - 340
+
+In the same deck the unselected bitline of the read row fell 1.52 V before the change and
+0.99 V after it.
+
+- Cause: the dummy wordline copied a whole row, so it cost as much as the wordline it times.
+  The two 18 um select pull-ups, both on muxoff_n, and the 14 um SAE driver were sized before
+  their loads were lean. The wordline fell 157 ps after WLOFF_N at tt, so every bitline of the
+  row went on falling for about 100 ps after the mux had closed.
+- Dummy wordline: every device of the copy and its load (16 + 16 access gates) is at half
+  width. The trigger gates now weigh more on DWL than half a row's wire would, so the driver
+  is 5 um instead of 4 and the wire capacitor is gone. In the scratch deck DWL rises 13, 22
+  and 23 ps after the selected wordline at tt, ss_cold and fs_hot, against 7, 11 and 6 ps
+  before.
+- Wordline fall: the trigger NAND is 8 um (was 4), the freeze pull-up of each row gate 3 um
+  (was 2) and the wordline driver's NMOS 8 um (was 3). The wordline now falls 106 ps after
+  WLOFF_N at tt, 157 ps at ss_cold and 123 ps at fs_hot (157, 219 and 189 ps before), and
+  always after the mux has closed.
+- Drivers: select pull-ups 6 um (was 18) with 2.5 um stack devices (was 4), SAE driver 10 and
+  3 um (was 14 and 4) with a 1.5 and 2 um predriver (was 2 and 3), clock buffer output 4 and
+  2 um (was 6 and 3). The mux now closes 79 ps after the trigger at tt instead of 52 ps.
+  With the later DWL this widens the latch-node split by 16 to 37 mV (table below).
+
+`make energy` gives the share of each block type in a lone port A read at tt (2026-12-25,
+schematic, the runs before and after the change). Port B moves the same way, to 5.273 pJ for
+the whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block type
+     - budget (pJ)
+     - before (pJ)
+     - after (pJ)
+   * - registers
+     - 0.2
+     - 0.314
+     - 0.318
+   * - timer
+     - 1.08
+     - 1.803
+     - 1.656
+   * - row decoder
+     - 0.5
+     - 0.892
+     - 0.720
+   * - slices
+     - 1.27
+     - 2.271
+     - 2.008
+   * - output latches
+     - 0.6
+     - 0.542
+     - 0.541
+   * - blocks
+     - 3.65
+     - 5.823
+     - 5.243
+   * - whole macro
+     -
+     - 5.838
+     - 5.259
+
+The read bench with the extracted slices (`signoff sim signoff/tavis.toml read --corner C
+--out build/runs/NAME`, 2026-12-25) gives the figures below. The runs before the change used
+an export of the previous commit. The latch-node split is the least and the largest over the
+read bench's reads.
+
+======== ====== ============ ============ ================ ==============
+corner   run    energy A/B   access A/B   latch split      bit errors
+                (pJ)         (ns)         (mV)
+======== ====== ============ ============ ================ ==============
+tt       before 7.221/7.215  1.724/1.726  104 to 181       0
+tt       after  6.553/6.559  1.741/1.747  120 to 214       0
+ss_cold  before 5.605/5.583  2.656/2.663  95 to 134        0
+ss_cold  after  5.189/5.134  2.660/2.661  126 to 171       0
+fs_hot   before 6.107/6.110  2.173/2.174  94 to 130        0
+fs_hot   after  5.690/5.690  2.198/2.208  112 to 159       0
+======== ====== ============ ============ ================ ==============
+
+The pattern bench wrote and read the checkerboard with 0 bit errors at tt and at sf_cold after
+the change (`signoff sim signoff/tavis.toml pattern --corner tt` and `--corner sf_cold`,
+2026-12-25, extracted slices).
+
+- Outcome: 6.55 pJ per read at tt with the extracted slices, still 2.55 pJ over the limit,
+  and 5.26 pJ on the schematic. Most of what is left is load that the slices set. SAE and
+  PCH_N each carry about 70 fF of slice gates, to which the drawn slices add 5.2 fF and 4.4 fF
+  of wire a slice. The 32 bitlines of the row still fall about 1 V before the wordline is
+  off, half of them in columns that are not read.
