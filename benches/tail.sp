@@ -24,10 +24,10 @@ xbrst rst_in 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * SAE DRIVER
 * Copy of the output stage of the port timer, so that the edge at the slice matches the macro.
-xsdp1 saeb saeq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdp1 saeb saeq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SAE LOAD OF THE OTHER 15 SLICES
 * Each stands for one slice's SAE gates (tail switch, chain input and output latch gates),
