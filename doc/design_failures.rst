@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
-Figures are from schematic simulations unless a note says otherwise.
+Each entry is a failure met while building the first and second cuts, with its cause and the
+fix. Figures are from schematic simulations unless a note says otherwise. The *CI run* is the
+clean-clone run of 2026-12-25 at commit 18ef9d5 that the README names.
 
 Boost without effect
 --------------------
@@ -93,7 +94,9 @@ clock nets.
   supply is 0.06 pJ over (it also carries the tail), the plate 0.11 pJ over and the chain
   0.08 pJ over. The amplifiers' SAE pins take 0.20 of the 0.25 pJ for SAE, which leaves too
   little for the output latch's 2.94 um of SAE gate per slice, so SAE stays over its share
-  until the output latch is leaner. The whole macro has not been rerun with these sizes.
+  until the output latch is leaner. With these sizes, the lean output latch and the lighter
+  timer, the whole macro takes 6.55 pJ per port A read at tt with the extracted slices (CI
+  run, read bench), which the entries on read energy below follow up.
 
 Bench that never ran
 --------------------
@@ -230,9 +233,10 @@ ss_cold, 1.62 V, against the 100 to 250 mV aim, while the bitlines hold 342 mV a
 - Cause: each drawn latch node is 12.3 fF against 7.0 fF on the schematic (latch_cap bench
   at tt, extracted and ``--schematic``), so the charge that the mux passes before it closes
   moves the node less.
-- Outcome: open. The sense still resolves the right way at every corner and both supplies.
-  A longer mux window or wider mux devices would restore the split at the cost of SEL_N
-  energy.
+- Outcome: closed in the macro. The slice's tail deck keeps its fixed-time stimulus and only
+  judges the tail. In the read bench the timer closes the mux later than that stimulus, and
+  the latch nodes hold 106.7 to 223.2 mV at SAE over every read at the five corners (CI run,
+  read bench, extracted slices), inside the aim.
 
 Boost speed-up lower on the extracted slices
 --------------------------------------------
@@ -244,7 +248,10 @@ the schematic, 2026-12-25). The specification's 20 % is met, the 30 % design aim
 
 - Cause: the wiring adds about 5 fF to each latch node, which the same coupled charge from
   the capacitor moves less.
-- Outcome: open against the aim.
+- Outcome: closed. The react bench of the CI run gives 267.5 ps against 386.3 ps, 30.8 %, with
+  both slices extracted. Between the two runs the SAE route and its dummy stub were redrawn
+  and the plain reference became a drawn slice of its own; we did not isolate which change
+  gave the difference.
 
 Output latch energy and SAE load
 --------------------------------
@@ -423,6 +430,11 @@ fs_hot   147 to 208                  672 to 988
   smaller than the spread between reads at one corner.
 - Next step: the replica bitline column, which times the freeze from a bitline that falls with
   the cell current of the same row.
+- Outcome: closed without the replica column. After the third energy attempt the dummy
+  wordline is a half-width copy and rises 13 to 23 ps after the selected wordline, and the
+  mux closes 79 ps after the trigger at tt. The latch-node split at SAE is then 119.7 to
+  214.2 mV at tt, 125.6 to 171.3 at ss_cold, 106.7 to 223.2 at ff_hot, 113.1 to 168.9 at
+  sf_cold and 112.5 to 159.3 at fs_hot (CI run, read bench, extracted slices).
 
 Bitlines not frozen near 250 mV
 -------------------------------
@@ -437,6 +449,9 @@ aim of 350 mV at most.
 - Next step: the bitline energy stays near 1 pJ per read with this cell (32 bitlines of
   14 fF restored by about 1.3 V at 1.8 V), so it must be found elsewhere in the budget or
   the read current lowered.
+- Outcome: open. With the faster wordline-off of the third energy attempt the largest bitline
+  split at SAE is 984.6 mV at tt (CI run, read bench), and the energy rows stand in the
+  pending list.
 
 Read energy, third attempt
 --------------------------
@@ -566,3 +581,21 @@ the change (`signoff sim signoff/tavis.toml pattern --corner tt` and `--corner s
   PCH_N each carry about 70 fF of slice gates, to which the drawn slices add 5.2 fF and 4.4 fF
   of wire a slice. The 32 bitlines of the row still fall about 1 V before the wordline is
   off, half of them in columns that are not read.
+
+Offset wider on the extracted slice
+-----------------------------------
+
+The 40 seeded offset runs give a sigma of 7.64 mV and a mean of 3.62 mV on the extracted slice
+(CI run, offset bench), against 6.73 mV and -0.04 mV with the same seeds on the schematic
+(``signoff sim signoff/tavis.toml offset --schematic``, 2026-12-25). The plain reference slice
+gives 6.60 mV and -0.65 mV extracted (CI run of signoff/tavis_slice_plain.toml).
+
+- Cause: the draw, not the drawing. The extracted netlist numbers its devices afresh, so the
+  same seeds draw other mismatch for each device, and a sigma from 40 samples carries about
+  11 % of spread of its own. Over 200 seeds the extracted slice gives 6.46 mV with a mean of
+  1.93 mV, and the schematic 7.24 mV with a mean of 0.13 mV
+  (``signoff sim signoff/tavis.toml offset --samples 200``, with and without ``--schematic``,
+  2026-12-25). The drawn latch nodes differ by 0.85 % (latch_cap bench, CI run).
+- Outcome: the row is met. Both 200-seed figures lie above the plan's 5.9 mV estimate for
+  1 um2 a side and within 1.6 mV of the 8 mV limit, so any further cut of the input pair's
+  area needs a longer offset run first.

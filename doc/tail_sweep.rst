@@ -6,8 +6,8 @@ plate is driven by three inverters from SAE. The second cut has a 3 x 2 um capac
 1.68 um tail switch and a chain of minimum inverters with a 1 um last NMOS. The input pair is
 two 1 x 0.5 um fingers a side, and the PMOS pair is 0.42 x 0.3 um.
 
-The sizes were chosen from the tail sweep below. Every figure on this page is from the
-schematic.
+The sizes were chosen from an earlier run of the tail sweep, and the run below repeats it
+with the current loads. Every figure on this page is from the schematic.
 
 How the sweep runs
 ------------------
@@ -39,7 +39,11 @@ by the capacitance at ss_cold.
 Results
 -------
 
-Run of 2026-12-25 10:23 UTC, ``make tail_sweep``, schematic. All 14 runs finished.
+Run of 2026-12-25 13:15 UTC, ``make tail_sweep``, schematic, with the lean output latch and
+the SAE driver of the current timer in the tail and react testbenches. All 14 runs finished.
+The sizes were chosen from an earlier run of the same script (10:23 UTC, with the first output
+latch's SAE and latch-node loads), which gave 31.5 % for the chosen amplifier and 32.3 % with
+a quarter tail switch.
 
 .. list-table::
    :header-rows: 1
@@ -58,82 +62,82 @@ Run of 2026-12-25 10:23 UTC, ``make tail_sweep``, schematic. All 14 runs finishe
      - 16.2
      - 1 x (1.68 um)
      - ss, -40 C, 1.98 V
-     - -0.079
-     - 90
-     - 70
-     - 199.8 / 291.8
-     - 31.5
-     - 1.94
-   * - 1 x (3 x 2 um)
-     - 16.2
-     - 1 x (1.68 um)
-     - ff, -40 C, 1.98 V, MIM high
-     - -0.090
-     - 50
-     - 40
-     - 199.8 / 291.8
-     - 31.5
-     - 1.94
-   * - 1 x (3 x 2 um)
-     - 16.2
-     - 1/4 (0.42 um)
-     - ss, -40 C, 1.98 V
-     - -0.043
-     - 125
-     - 110
-     - 205.8 / 304.1
-     - 32.3
-     - 1.99
-   * - 1 x (3 x 2 um)
-     - 16.2
-     - 1/4 (0.42 um)
-     - ff, -40 C, 1.98 V, MIM high
-     - -0.101
-     - 70
-     - 60
-     - 205.8 / 304.1
-     - 32.3
-     - 1.99
-   * - 4 x (12 x 2 um)
-     - 61.3
-     - 1 x (1.68 um)
-     - ss, -40 C, 1.98 V
-     - -0.106
-     - 90
-     - 50
-     - 113.6 / 291.8
-     - 61.1
-     - 1.00
-   * - 4 x (12 x 2 um)
-     - 61.3
-     - 1 x (1.68 um)
-     - ff, -40 C, 1.98 V, MIM high
-     - -0.103
+     - -0.073
      - 55
-     - 30
-     - 113.6 / 291.8
-     - 61.1
-     - 1.00
+     - 40
+     - 196.7 / 309.2
+     - 36.4
+     - 2.24
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1 x (1.68 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.087
+     - 40
+     - 25
+     - 196.7 / 309.2
+     - 36.4
+     - 2.24
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1/4 (0.42 um)
+     - ss, -40 C, 1.98 V
+     - -0.070
+     - 105
+     - 95
+     - 193.4 / 295.1
+     - 34.5
+     - 2.12
+   * - 1 x (3 x 2 um)
+     - 16.2
+     - 1/4 (0.42 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.131
+     - 65
+     - 55
+     - 193.4 / 295.1
+     - 34.5
+     - 2.12
+   * - 4 x (12 x 2 um)
+     - 61.3
+     - 1 x (1.68 um)
+     - ss, -40 C, 1.98 V
+     - -0.104
+     - 60
+     - 35
+     - 104.9 / 309.2
+     - 66.1
+     - 1.08
+   * - 4 x (12 x 2 um)
+     - 61.3
+     - 1 x (1.68 um)
+     - ff, -40 C, 1.98 V, MIM high
+     - -0.102
+     - 40
+     - 20
+     - 104.9 / 309.2
+     - 66.1
+     - 1.08
    * - 4 x (12 x 2 um)
      - 61.3
      - 1/4 (0.42 um)
      - ss, -40 C, 1.98 V
-     - -0.166
-     - 125
-     - 110
-     - 162.8 / 304.1
-     - 46.5
-     - 0.76
+     - -0.196
+     - 105
+     - 90
+     - 152.4 / 295.1
+     - 48.3
+     - 0.79
    * - 4 x (12 x 2 um)
      - 61.3
      - 1/4 (0.42 um)
      - ff, -40 C, 1.98 V, MIM high
-     - -0.166
-     - 70
-     - 60
-     - 162.8 / 304.1
-     - 46.5
-     - 0.76
+     - -0.192
+     - 65
+     - 55
+     - 152.4 / 295.1
+     - 48.3
+     - 0.79
 
 The react times are at ss_cold, 1.62 V, with a 40 mV split, so each amplifier has one react
 figure for its two tail rows.
@@ -151,44 +155,48 @@ over the first read cycle, from precharge release to the next precharge release.
      - 16 amplifiers (pJ)
      - Budget (pJ)
    * - Latch supply (latch nodes and tail)
-     - 42.5
-     - 0.680
+     - 39.1
+     - 0.625
      - 0.62 (latch nodes)
    * - Boost capacitor (plate charge)
-     - 25.8
-     - 0.412
+     - 23.4
+     - 0.375
      - 0.3
    * - Chain
-     - 14.6
+     - 14.7
      - 0.234
      - 0.15 (tails and chains)
    * - SAE pin (tail switch and chain input, 2.52 um of gate)
-     - 12.3
-     - 0.196
+     - 13.2
+     - 0.212
      - 0.25 (all of SAE)
    * - Total
-     - 95.1
-     - 1.522
+     - 90.4
+     - 1.446
      -
 
-The latch node measures 9.3 fF at tt with precharge, mux and SAE off (SN stepped 0.1 V with
-SNB held, the output latch attached).
+The latch node measures 7.7 fF at tt with precharge, mux and SAE off (SN stepped 0.1 V with
+SNB held, the output latch attached). The drawn slice adds about 5 fF of wiring to each node
+(doc/tavis_slice.rst).
 
 What the sweep shows
 --------------------
 
 - The dip is shallow and grows far less than the capacitor. Four times the capacitor moves
-  the worst tail minimum from -0.090 to -0.106 V, and with a quarter tail switch to -0.166 V.
+  the worst tail minimum from -0.087 to -0.104 V, and with a quarter tail switch to -0.196 V.
   No slip in the sweep reaches the -0.35 V limit of the specification.
 - The boost works by the charge that the capacitor draws from both latch nodes through the
   input pair once the tail has settled, not by the depth of the dip. The speed-up follows the
   capacitor, while the dip hardly moves.
-- Speed-up per fF falls as the capacitor grows (1.94 % at 1 x, 1.00 % at 4 x). Runs before
-  this sweep with the same amplifier and other capacitors (react testbench by
+- Speed-up per fF falls as the capacitor grows (2.24 % at 1 x, 1.08 % at 4 x). Runs before
+  the 10:23 sweep with the same amplifier and other capacitors (react testbench by
   ``signoff sim signoff/tavis.toml react --corner ss_cold``, energy deck of this script at tt,
   2026-12-25, schematic) gave 27.1 % and 94.4 fJ at 2 x 2 um, and 29.5 % and 94.7 fJ at
   2.5 x 2 um, against 31.6 % and 95.1 fJ at 3 x 2 um. The plate charge replaces charge that the
   tail switch would otherwise take from the latch nodes, so the total hardly moves. We chose
-  3 x 2 um, the smallest of these that gives 30 %.
-- A quarter tail switch gives a larger speed-up against its own plain latch, but both latches
-  are slower (205.8 against 199.8 ps boosted). The 1.68 um switch was kept for access time.
+  3 x 2 um, the smallest of these that gave 30 %.
+- A quarter tail switch gives a deeper dip but a smaller speed-up against its own plain latch
+  (34.5 against 36.4 %). The 1.68 um switch was kept.
+- The planted four-times capacitor fault types the capacitor's length for the total in the
+  amplifier and the drawing script. Its area is the sweep's 4 x, so the sweep's -0.104 V
+  stands for it on the schematic; on the extracted slice the CI run gave -0.101 V.
