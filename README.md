@@ -149,6 +149,10 @@ ngspice process.
 | tavis_slice_plain | offset_plain | 40 | 3.3 | 1.7 |
 | all | | 328 | 123.1 | |
 
+A second clean-clone run of `.ci/run` at commit 698f101, which changed only documentation and
+the wording of the pending list, ended the same way with the same energy and offset figures;
+its `make test` took 2005 s and 122 CPU minutes.
+
 A macro run holds about 5 GB (ngspice's expanded listing carries a model of its own for each
 of the 6,400 transistors), so the macro configuration runs four at a time on 24 GB.
 
