@@ -185,8 +185,12 @@ slower (react testbench, ``signoff sim signoff/tavis.toml react --corner ss_cold
 
 - Cause: a plate edge before the tail has settled only helps the tail switch empty the tail,
   which speeds the common-mode fall of both latch nodes, not their split.
-- Fix: a 1.68 um tail switch and a chain of minimum inverters, which puts the plate edge
-  after the tail has settled near ground at ss_cold.
+- Fix: a 1.68 um tail switch and a chain of minimum inverters, which brings the tail near
+  ground by the plate edge. With the final sizes the plate crosses half supply 75 ps after SAE
+  at ss_cold, 1.62 V, and the tail falls below 0.1 V at 85 ps; at tt, 1.8 V the figures are 40
+  and 60 ps (tail testbench as the tail sweep builds it, run by hand on 2026-12-25,
+  schematic). The edge is therefore slightly before the tail settles rather than after it,
+  and the boost still gives 30.8 % on the extracted slices (CI run, react bench).
 
 A sharp plate edge costs more than it gives
 -------------------------------------------

@@ -9,12 +9,12 @@ XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=
 XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMP1
 
 * TAIL AND BOOST
-* The plate falls about 0.15 ns after SAE at ss_cold, once the tail has settled and the latch
-* split is 0.3 to 0.5 V. An earlier edge mostly speeds the common-mode fall.
+* The plate crosses half supply about 75 ps after SAE at ss_cold, 1.62 V, as the tail reaches
+* ground. An earlier edge mostly speeds the common-mode fall.
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ small, for a light SAE and so that the boost charge comes from the latch nodes rather than through the switch
 XC1 tail boost sky130_fd_pr__cap_mim_m3_1 w=3 l=2  $ about 13.5 fF, 16 fF at high capacitance, 30 % faster at ss_cold; total sense energy hardly grows with it
 XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
-XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, three minimum stages set the plate edge just after the tail settles
+XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, three minimum stages put the plate edge near the moment the tail settles
 XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
 XI3P boost c2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, restores the plate well before precharge lifts the tail
