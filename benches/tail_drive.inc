@@ -27,26 +27,24 @@ xsdn1 saeb saeq 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xsdp2 sae saeb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsdn2 sae saeb 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* SAE LOAD OF THE OTHER 15 SLICES
-* Each stands for one slice's SAE gates (tail switch, chain input and output latch gates),
-* with its sources and drains on the rails. The wire spans 16 slices of 9.2 um at 0.15 fF/um.
-.subckt sae_gates SAE VDD VSS
-xn VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ tail switch 1.68, chain input 0.42, output latch foot 0.42 um
-xp VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ chain input pull-up
-.ends sae_gates
-xsl1 sae vdd 0 sae_gates
-xsl2 sae vdd 0 sae_gates
-xsl3 sae vdd 0 sae_gates
-xsl4 sae vdd 0 sae_gates
-xsl5 sae vdd 0 sae_gates
-xsl6 sae vdd 0 sae_gates
-xsl7 sae vdd 0 sae_gates
-xsl8 sae vdd 0 sae_gates
-xsl9 sae vdd 0 sae_gates
-xsl10 sae vdd 0 sae_gates
-xsl11 sae vdd 0 sae_gates
-xsl12 sae vdd 0 sae_gates
-xsl13 sae vdd 0 sae_gates
-xsl14 sae vdd 0 sae_gates
-xsl15 sae vdd 0 sae_gates
-csae sae 0 22f
+* OTHER 15 SLICES
+* The rest of the port's slices, as drawn, on the same SAE, so that SAE carries their gates and
+* wiring. They sit in precharge with their mux off, which keeps their latches out of the way.
+xsl1 vdd vdd vdd vdd 0 vdd vdd sae sn_1 snb_1 vdd 0 tavis_slice
+xsl2 vdd vdd vdd vdd 0 vdd vdd sae sn_2 snb_2 vdd 0 tavis_slice
+xsl3 vdd vdd vdd vdd 0 vdd vdd sae sn_3 snb_3 vdd 0 tavis_slice
+xsl4 vdd vdd vdd vdd 0 vdd vdd sae sn_4 snb_4 vdd 0 tavis_slice
+xsl5 vdd vdd vdd vdd 0 vdd vdd sae sn_5 snb_5 vdd 0 tavis_slice
+xsl6 vdd vdd vdd vdd 0 vdd vdd sae sn_6 snb_6 vdd 0 tavis_slice
+xsl7 vdd vdd vdd vdd 0 vdd vdd sae sn_7 snb_7 vdd 0 tavis_slice
+xsl8 vdd vdd vdd vdd 0 vdd vdd sae sn_8 snb_8 vdd 0 tavis_slice
+xsl9 vdd vdd vdd vdd 0 vdd vdd sae sn_9 snb_9 vdd 0 tavis_slice
+xsl10 vdd vdd vdd vdd 0 vdd vdd sae sn_10 snb_10 vdd 0 tavis_slice
+xsl11 vdd vdd vdd vdd 0 vdd vdd sae sn_11 snb_11 vdd 0 tavis_slice
+xsl12 vdd vdd vdd vdd 0 vdd vdd sae sn_12 snb_12 vdd 0 tavis_slice
+xsl13 vdd vdd vdd vdd 0 vdd vdd sae sn_13 snb_13 vdd 0 tavis_slice
+xsl14 vdd vdd vdd vdd 0 vdd vdd sae sn_14 snb_14 vdd 0 tavis_slice
+xsl15 vdd vdd vdd vdd 0 vdd vdd sae sn_15 snb_15 vdd 0 tavis_slice
+
+* OTHER 15 OUTPUT LATCHES
+xof 0 sae 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15  $ their SAE feet, as gate load only
