@@ -603,3 +603,34 @@ gives 6.60 mV and -0.65 mV extracted (CI run of signoff/tavis_slice_plain.toml).
 - Outcome: the row is met. Both 200-seed figures lie above the plan's 5.9 mV estimate for
   1 um2 a side and within 1.6 mV of the 8 mV limit, so any further cut of the input pair's
   area needs a longer offset run first.
+
+Capacitor fault that the extracted slice never saw
+--------------------------------------------------
+
+The four-times capacitor fault was first a patch to spice/tavis_sa.spice alone. Once the slice
+had its layout key, the macro configuration simulated the extracted slice, so the patched
+schematic changed nothing: the fault run's ten tail figures equalled the clean run's to the
+last digit (``signoff run signoff/tavis.toml --only faults``, stopped after the tail runs,
+2026-12-25).
+
+- Cause: a slip in the schematic of a drawn block reaches the simulation only through the
+  drawing. On its own it would be a schematic against layout mismatch, which is LVS's fault
+  to catch, not tail_min's.
+- Fix: the patch types the capacitor's length for the total (8 um in place of 2 um) in the
+  amplifier and in the drawing script alike, and the fault rebuilds the layout. Typing the
+  width for the total (12 um) does not fit the upright capacitor between the latch-node
+  tracks and shorts the tail to SAE (``signoff extract signoff/tavis_slice.toml`` on a
+  patched copy, 2026-12-25), so the length carries the slip.
+
+Offset row judged on the schematic in the plain configuration
+--------------------------------------------------------------
+
+The first run of signoff/tavis_slice_plain.toml failed offset_sigma_plain with "tavis_dout has
+no layout yet; met on the schematic", because the offset testbench loaded the latch nodes
+with the real output latch, which has no drawing.
+
+- Cause: a configuration of kind analog judges its rows on extracted netlists only, so every
+  block in the deck must be drawn or be a kit device.
+- Fix: the offset testbench (benches/offset.inc, shared by both slices) loads the latch nodes
+  and SAE with the output latch's input devices as kit transistors, as the slice's tail
+  testbench does. The offset figures are in the entry "Offset wider on the extracted slice".

@@ -39,8 +39,9 @@ by the capacitance at ss_cold.
 Results
 -------
 
-Run of 2026-12-25 13:15 UTC, ``make tail_sweep``, schematic, with the lean output latch and
-the SAE driver of the current timer in the tail and react testbenches. All 14 runs finished.
+Run of 2026-12-25 14:05 UTC, ``make tail_sweep``, schematic, with the lean output latch, the
+SAE driver of the current timer and the other 15 slices on SAE in the tail testbench. All 14
+runs finished.
 The sizes were chosen from an earlier run of the same script (10:23 UTC, with the first output
 latch's SAE and latch-node loads), which gave 31.5 % for the chosen amplifier and 32.3 % with
 a quarter tail switch.
@@ -62,9 +63,9 @@ a quarter tail switch.
      - 16.2
      - 1 x (1.68 um)
      - ss, -40 C, 1.98 V
-     - -0.073
+     - -0.076
      - 55
-     - 40
+     - 35
      - 196.7 / 309.2
      - 36.4
      - 2.24
@@ -72,7 +73,7 @@ a quarter tail switch.
      - 16.2
      - 1 x (1.68 um)
      - ff, -40 C, 1.98 V, MIM high
-     - -0.087
+     - -0.088
      - 40
      - 25
      - 196.7 / 309.2
@@ -82,9 +83,9 @@ a quarter tail switch.
      - 16.2
      - 1/4 (0.42 um)
      - ss, -40 C, 1.98 V
-     - -0.070
-     - 105
+     - -0.087
      - 95
+     - 85
      - 193.4 / 295.1
      - 34.5
      - 2.12
@@ -92,9 +93,9 @@ a quarter tail switch.
      - 16.2
      - 1/4 (0.42 um)
      - ff, -40 C, 1.98 V, MIM high
-     - -0.131
-     - 65
-     - 55
+     - -0.154
+     - 60
+     - 50
      - 193.4 / 295.1
      - 34.5
      - 2.12
@@ -112,7 +113,7 @@ a quarter tail switch.
      - 61.3
      - 1 x (1.68 um)
      - ff, -40 C, 1.98 V, MIM high
-     - -0.102
+     - -0.101
      - 40
      - 20
      - 104.9 / 309.2
@@ -122,9 +123,9 @@ a quarter tail switch.
      - 61.3
      - 1/4 (0.42 um)
      - ss, -40 C, 1.98 V
-     - -0.196
-     - 105
-     - 90
+     - -0.202
+     - 95
+     - 80
      - 152.4 / 295.1
      - 48.3
      - 0.79
@@ -132,9 +133,9 @@ a quarter tail switch.
      - 61.3
      - 1/4 (0.42 um)
      - ff, -40 C, 1.98 V, MIM high
-     - -0.192
-     - 65
-     - 55
+     - -0.199
+     - 60
+     - 45
      - 152.4 / 295.1
      - 48.3
      - 0.79
@@ -155,24 +156,24 @@ over the first read cycle, from precharge release to the next precharge release.
      - 16 amplifiers (pJ)
      - Budget (pJ)
    * - Latch supply (latch nodes and tail)
-     - 39.1
-     - 0.625
+     - 37.7
+     - 0.604
      - 0.62 (latch nodes)
    * - Boost capacitor (plate charge)
-     - 23.4
-     - 0.375
+     - 24.6
+     - 0.393
      - 0.3
    * - Chain
-     - 14.7
+     - 14.6
      - 0.234
      - 0.15 (tails and chains)
    * - SAE pin (tail switch and chain input, 2.52 um of gate)
-     - 13.2
-     - 0.212
+     - 13.1
+     - 0.210
      - 0.25 (all of SAE)
    * - Total
-     - 90.4
-     - 1.446
+     - 90.0
+     - 1.440
      -
 
 The latch node measures 7.7 fF at tt with precharge, mux and SAE off (SN stepped 0.1 V with
@@ -183,7 +184,7 @@ What the sweep shows
 --------------------
 
 - The dip is shallow and grows far less than the capacitor. Four times the capacitor moves
-  the worst tail minimum from -0.087 to -0.104 V, and with a quarter tail switch to -0.196 V.
+  the worst tail minimum from -0.088 to -0.104 V, and with a quarter tail switch to -0.202 V.
   No slip in the sweep reaches the -0.35 V limit of the specification.
 - The boost works by the charge that the capacitor draws from both latch nodes through the
   input pair once the tail has settled, not by the depth of the dip. The speed-up follows the
@@ -199,4 +200,4 @@ What the sweep shows
   (34.5 against 36.4 %). The 1.68 um switch was kept.
 - The planted four-times capacitor fault types the capacitor's length for the total in the
   amplifier and the drawing script. Its area is the sweep's 4 x, so the sweep's -0.104 V
-  stands for it on the schematic; on the extracted slice the CI run gave -0.101 V.
+  stands for it on the schematic; the README gives its extracted figure.
