@@ -4,9 +4,8 @@ Crossings outside the corner set
 The five corners pair each process with one end of the supply and temperature ranges. The
 specification's ranges also allow the other pairings, so we run each block's shortest bench
 once at the crossings that can hurt it. ``make crossings`` runs them through
-``scripts/crossings.py``. Every figure below is from the run of 2026-12-25 13:18 UTC on the
-design of the CI run (commit 18ef9d5 with the documentation of this page), and every run
-finished.
+``scripts/crossings.py``. Every figure below is from the run of 2026-12-25 14:08 UTC, with
+the tail testbench loading SAE with the other 15 drawn slices, and every run finished.
 
 Read path
 ---------
@@ -55,12 +54,12 @@ The tail bench of the macro configuration, extracted slice, at both supplies:
      - tail_min at 1.98 V (V)
    * - ff, -40 C, low MIM capacitance (the ff_hot corner's set)
      - ``signoff sim signoff/tavis.toml tail --corner ff_hot --at temp=-40``
-     - -0.0888
-     - -0.0787
+     - -0.0605
+     - -0.0725
    * - ss, 125 C, high MIM capacitance (the ss_cold corner's set)
      - ``signoff sim signoff/tavis.toml tail --corner ss_cold --at temp=125``
-     - -0.0566
-     - -0.0830
+     - -0.0426
+     - -0.0512
 
 The sign-off corners tie the MIM capacitance to the resistor and capacitor skew of the corner.
 To set it apart from the transistors, the script also runs the schematic tail testbench with
@@ -71,16 +70,16 @@ section, at 1.98 V, where the dip is deepest:
 process      temp    MIM          tail_min (V)   tail below 0.1 V     plate edge
                                                  (ps after SAE)       (ps after SAE)
 ============ ======= ============ ============== ==================== ==================
-ff           -40 C   high         -0.0868        40                   25
-ff           -40 C   low          -0.0772        40                   35
-ff           125 C   high         -0.0900        50                   30
-ss           -40 C   high         -0.0731        55                   40
-ss           -40 C   low          -0.0732        55                   85
-tt           27 C    high         -0.0807        55                   30
+ff           -40 C   high         -0.0881        40                   25
+ff           -40 C   low          -0.0767        40                   30
+ff           125 C   high         -0.0898        50                   30
+ss           -40 C   high         -0.0764        55                   35
+ss           -40 C   low          -0.0756        55                   80
+tt           27 C    high         -0.0838        55                   30
 ============ ======= ============ ============== ==================== ==================
 
-The deepest dip of every crossing is -0.090 V (ff, 125 C, 1.98 V, high MIM), a quarter of
-the way to the -0.35 V limit. The estimate of -0.30 to -0.33 V for ff, -40 C, 1.98 V with
+The deepest dip of every crossing is -0.090 V (ff, 125 C, 1.98 V, high MIM, schematic), a
+quarter of the way to the -0.35 V limit. The estimate of -0.30 to -0.33 V for ff, -40 C, 1.98 V with
 high MIM capacitance in the design review of the plan came from a capacitive divider, and the
 dip is not one (doc/tail_sweep.rst).
 

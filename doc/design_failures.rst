@@ -3,7 +3,8 @@ Design failures
 
 Each entry is a failure met while building the first and second cuts, with its cause and the
 fix. Figures are from schematic simulations unless a note says otherwise. The *CI run* is the
-clean-clone run of 2026-12-25 at commit 18ef9d5 that the README names.
+clean-clone run of 2026-12-25 at commit 6125e7c that the README names. Its figures equal
+those of the earlier clean-clone run at 18ef9d5 except for the tail rows.
 
 Boost without effect
 --------------------
@@ -634,3 +635,19 @@ with the real output latch, which has no drawing.
 - Fix: the offset testbench (benches/offset.inc, shared by both slices) loads the latch nodes
   and SAE with the output latch's input devices as kit transistors, as the slice's tail
   testbench does. The offset figures are in the entry "Offset wider on the extracted slice".
+
+SAE load of the tail testbench estimated, not drawn
+---------------------------------------------------
+
+Both tail testbenches stood the other 15 slices on SAE as gate stand-ins with 22 fF of wire,
+9.2 um a slice at 0.15 fF/um. The drawn slice carries 5.2 fF of SAE wiring of its own
+(extracted netlist of the slice), so the 15 others weigh about 78 fF, and the testbench's SAE
+edge was faster than the macro's. The CI run at 18ef9d5 gave a worst tail of -0.0955 V
+(ss_cold, 1.98 V) on that load.
+
+- Cause: the stand-ins were written before the slice was drawn and kept after it was.
+- Fix: the shared drive file (benches/tail_drive.inc) instantiates the other 15 slices, drawn
+  and extracted like the one under test, held in precharge with their mux off, and their
+  output latches' SAE feet. In the CI run at 6125e7c the worst tail is -0.0783 V (tt, 1.98 V)
+  in the macro configuration and -0.0750 V in the slice configuration, and the four-times
+  capacitor fault reaches -0.104 V.

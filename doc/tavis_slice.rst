@@ -71,4 +71,5 @@ SNB (fF)                         12.44    12.57    13.84
 SN against SNB (%)               -0.85    -0.84    -0.77
 ================================ ======== ======== ===========
 
-The schematic gives 6.96 fF a node, so the drawing adds about 5.4 fF of wiring to each.
+The schematic gives 6.96 fF a node (the same bench with ``--schematic`` at tt, 2026-12-25), so
+the drawing adds about 5.4 fF of wiring to each.

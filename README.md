@@ -27,7 +27,7 @@ The column slice is drawn and extracted; every other block is simulated from its
 with estimated wire loads, and the port registers as kit transistors. The real-number model is
 not built yet, so no figure below comes from a model. Each figure names the run that made it:
 
-- *CI run*: `.ci/run` on a clean clone at commit 18ef9d5 with an empty HOME on 2026-12-25,
+- *CI run*: `.ci/run` on a clean clone at commit 6125e7c with an empty HOME on 2026-12-25,
   whose `make test` ran the three configurations at once: `signoff run signoff/tavis.toml -j 4`
   at every corner of each row (tt; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_cold 1.62 V
   -40 C; fs_hot 1.62 V 125 C), `signoff run signoff/tavis_slice.toml` and
@@ -55,8 +55,8 @@ that the rest of the macro is.
 | traffic_tt, mixed traffic at 100 MHz | 0 bit errors at tt | 0 | as access_a, traffic bench | met |
 | offset_sigma, sense offset | sigma at most 8 mV, 40 samples at tt | 7.640 mV (mean 3.62 mV); over 200 seeds 6.46 mV extracted and 7.24 mV on the schematic (`signoff sim signoff/tavis.toml offset --samples 200`, 2026-12-25) | extracted slice, CI run, offset bench | met |
 | offset_sigma_plain (own row), plain reference | sigma at most 8 mV, 40 samples at tt | 6.599 mV (mean -0.65 mV) | extracted plain slice, CI run of signoff/tavis_slice_plain.toml | met |
-| tail_min, latch tail minimum | no lower than -0.35 V at 1.62 and 1.98 V, every corner | -0.0955 V (ss_cold, 1.98 V) | extracted slice, CI run, tail bench | met |
-| tail_min of the slice configuration | as tail_min | -0.0923 V (ss_cold, 1.98 V) | extracted slice with bench loads, CI run of signoff/tavis_slice.toml | met |
+| tail_min, latch tail minimum | no lower than -0.35 V at 1.62 and 1.98 V, every corner | -0.0783 V (tt, 1.98 V) | extracted slice with the other 15 drawn slices on SAE, CI run, tail bench | met |
+| tail_min of the slice configuration | as tail_min | -0.0750 V (tt, 1.98 V) | extracted slices with bench loads, CI run of signoff/tavis_slice.toml | met |
 | slice DRC, LVS, extraction | zero errors, match | pass for both slices | CI run, both slice configurations | met |
 | latch_node_match (own stretch row) | within 2 % | SN 12.33 fF, SNB 12.43 fF, -0.85 % at tt | extracted slice, CI run, latch_cap bench | met |
 | read_margin, cell read noise margin | at least 120 mV in each of 20 samples, every corner | 281.9 mV (sf_cold, sample 18) | cell schematic, CI run, rnm bench | met |
@@ -120,38 +120,39 @@ ports and latch-node figures.
 | fault | caught by | state |
 |---|---|---|
 | cell pull-down at the access width (tests/faults/cell_pulldown_at_access_width.patch) | read_margin | caught in the CI run: the worst sample fell to 14.4 mV (ff_hot, schematic), 33 of 100 samples below 120 mV |
-| coupling capacitor at four times its area, in the amplifier and the drawing script (tests/faults/coupling_capacitor_4x.patch) | tail_min and the model's tail dip | built, listed miss: in the CI run its worst tail minimum was -0.101 V (ss_cold, 1.98 V, extracted) against -0.095 V without it, above the -0.35 V limit; the model is not built yet |
+| coupling capacitor at four times its area, in the amplifier and the drawing script (tests/faults/coupling_capacitor_4x.patch) | tail_min and the model's tail dip | built, listed miss: in the CI run its worst tail minimum was -0.104 V (ss_cold, 1.98 V, extracted) against -0.070 V without it at that corner and -0.078 V at the worst clean corner, above the -0.35 V limit; the model is not built yet |
 | MIM plates swapped in the slice layout (tests/faults/mim_plates_swapped.patch) | lvs of the slice | caught in the CI run of signoff/tavis_slice.toml |
 | write-enable register without reset | logic_reset | pending: the reset test is not built |
 
 ### CI cost
 
-The CI run took 33 min 39 s of wall time for `make test` (2019 s) on 8 cores, and its `times`
-line gave 120 min 14 s of user and 2 min 15 s of system CPU time for everything it ran. Per
+The CI run took 34 min 39 s of wall time for `make test` (2079 s) on 8 cores, and its `times`
+line gave 119 min 55 s of user and 2 min 23 s of system CPU time for everything it ran. Per
 bench, from the run folders (`scripts/bench_times.py`, printed at the end of `make test`):
 the sum of the runs' wall times stands for CPU time, because each run is one single-threaded
 ngspice process.
 
 | configuration | bench | runs | CPU (min) | wall (min) |
 |---|---|---|---|---|
-| tavis | read | 5 | 16.6 | 6.2 |
-| tavis | pattern | 5 | 44.4 | 16.4 |
-| tavis | pattern_inverse | 5 | 44.9 | 16.6 |
-| tavis | traffic | 1 | 8.6 | 8.6 |
-| tavis | offset | 40 | 1.6 | 1.7 |
-| tavis | tail | 10 | 0.7 | 0.7 |
-| tavis | rnm | 100 | 0.7 | 0.7 |
+| tavis | read | 5 | 16.8 | 6.1 |
+| tavis | pattern | 5 | 42.2 | 15.7 |
+| tavis | pattern_inverse | 5 | 43.1 | 16.1 |
+| tavis | traffic | 1 | 8.2 | 8.2 |
+| tavis | offset | 40 | 1.7 | 1.8 |
+| tavis | tail | 10 | 2.1 | 2.1 |
+| tavis | rnm | 100 | 0.7 | 0.6 |
 | tavis | react | 1 | 0.0 | 0.0 |
-| tavis | fault cell_pulldown_at_access_width, rnm | 100 | 0.6 | 0.3 |
-| tavis | fault coupling_capacitor_4x, tail | 10 | 0.6 | 0.3 |
-| tavis_slice | tail | 10 | 1.0 | 0.5 |
+| tavis | fault cell_pulldown_at_access_width, rnm | 100 | 0.7 | 0.4 |
+| tavis | fault coupling_capacitor_4x, tail | 10 | 2.2 | 1.1 |
+| tavis_slice | tail | 10 | 3.4 | 1.8 |
 | tavis_slice | latch_cap | 1 | 0.0 | 0.0 |
-| tavis_slice_plain | offset_plain | 40 | 3.3 | 1.7 |
-| all | | 328 | 123.1 | |
+| tavis_slice_plain | offset_plain | 40 | 3.4 | 1.8 |
+| all | | 328 | 124.4 | |
 
-A second clean-clone run of `.ci/run` at commit 698f101, which changed only documentation and
-the wording of the pending list, ended the same way with the same energy and offset figures;
-its `make test` took 2005 s and 122 CPU minutes.
+Two earlier clean-clone runs, at commits 18ef9d5 and 698f101, ended the same way with the same
+figures except the tail rows, because their tail testbenches still loaded SAE with gate
+stand-ins and an estimated wire (doc/design_failures.rst); their `make test` took 2019 s and
+2005 s.
 
 A macro run holds about 5 GB (ngspice's expanded listing carries a model of its own for each
 of the 6,400 transistors), so the macro configuration runs four at a time on 24 GB.
