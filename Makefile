@@ -35,9 +35,10 @@ build/tavis_ctrl.spice: build/tavis_ctrl.v scripts/verilog_to_spice.py signoff/t
 	done
 
 # SLICE LAYOUT
-# The boosted slice and its plain reference, drawn by one Magic script.
+# Port A's and port B's slices, the plain reference and the two-slice arrays, drawn by one
+# Magic script, which also writes each slice's LEF.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/tavis_slice.gds build/layout/tavis_slice_plain.gds
+LAYOUT := $(foreach cell,tavis_slice tavis_slice_b tavis_slice_plain tavis_slice_x2 tavis_slice_b_x2,build/layout/$(cell).gds)
 
 layout: $(LAYOUT)
 
@@ -48,8 +49,9 @@ $(LAYOUT): layout/tavis_slice.tcl
 	@for gds in $(LAYOUT); do test -s $$gds || { echo "$$gds not written, see build/layout/magic.log"; exit 1; }; done
 
 # Picture of the slice for the documentation (committed)
-picture: build/layout/tavis_slice.gds
-	$(PYTHON_EXE) scripts/slice_png.py $< doc/tavis_slice.png
+picture: build/layout/tavis_slice.gds build/layout/tavis_slice_b.gds
+	$(PYTHON_EXE) scripts/slice_png.py build/layout/tavis_slice.gds doc/tavis_slice.png
+	$(PYTHON_EXE) scripts/slice_png.py build/layout/tavis_slice_b.gds doc/tavis_slice_b.png
 
 # GENERATED NETLISTS AND STIMULUS (committed)
 netlists:
