@@ -758,3 +758,23 @@ CPU time, 157.6 min against the 150 min allowed.
   1.73 to 2.17 % at tt and from 4.20 to 3.97 % at sf_cold (doc/model.rst). The next clean-clone
   run (commit f124f0a) took 137.1 min of CPU, and a rerun at 78c2116 took 141.6 min.
 
+
+Latch nodes unequal on the redrawn slice
+----------------------------------------
+
+The slice redrawn for both ports (per-column mux, SN and SNB crossing as one pair, the
+one-shot chain) gives SN 13.95 fF and SNB 13.38 fF, 4.27 % apart against the 2 % aim, and
+PCH_N couples 0.244 fF to SN against 0.472 fF to SNB, PCH_N 0.035 fF more to BLB0 than to BL0
+and SEL0_N 0.052 fF more to SN than to SNB, all above the 0.02 fF aim (latch_cap bench,
+``signoff run signoff/tavis_slice.toml``, 2026-12-25, 22:22 UTC, extracted, tt). The plain
+slice's offset sigma rose to 8.63 mV over its 40 seeds in the same day's run of
+signoff/tavis_slice_plain.toml, against 8 mV allowed.
+
+- Cause: the SNB route over the PMOS pair passes 0.18 um under the latch-node precharge's
+  PCH_N gate contacts, while the SN route runs below the pair. In each column the PCH_N gate
+  contacts of the bitline precharge sit under the complement line's finger. The offset run
+  also carries the new PMOS pair (1/0.15 um), so the layout's share of its rise is not
+  separated yet.
+- Fix: not made yet. The next drawing puts the latch-node precharge as far from the SNB route
+  as from the SN route, and turns the bitline precharge so that both lines of a column see the
+  same PCH_N contacts.
