@@ -775,6 +775,18 @@ signoff/tavis_slice_plain.toml, against 8 mV allowed.
   contacts of the bitline precharge sit under the complement line's finger. The offset run
   also carries the new PMOS pair (1/0.15 um), so the layout's share of its rise is not
   separated yet.
-- Fix: not made yet. The next drawing puts the latch-node precharge as far from the SNB route
-  as from the SN route, and turns the bitline precharge so that both lines of a column see the
-  same PCH_N contacts.
+- Fix, second drawing (routes only, sizes unchanged): a VDD rail between the latch-node
+  precharge and the PMOS pair, at the gap the SN route has to the rail below it; PCH_N taken to
+  the latch-node precharge on metal 4 in place of a metal 2 drop beside the bitlines; the four
+  mux drains dropped to one length; the SNB track begun level with the SN track; a VSS rail in
+  place of the input pair's shield; a VDD plate on metal 1 under the SN and SNB lines. PCH_N now
+  couples 0.272 fF to SN against 0.290 fF to SNB, -0.014 fF between the lines of each bitline
+  pair, and the tail -0.007 fF and the plate 0 fF (port A, tt, extracted, ``signoff run
+  signoff/tavis_slice.toml``, 2026-12-25, ending 22:45 UTC). Port B's slice gives PCH_N 0.003 fF
+  (``signoff run signoff/tavis_slice_b.toml -j 2``, ending 22:47 UTC).
+- Still open: SEL0_N 0.036 fF (port A) and 0.041 fF (port B) more to SN, because SN is the metal
+  3 line nearer the select lines. The totals are 14.84 against 14.34 fF on port A's slice (3.50
+  %) and 1.66 % on port B's. Of port A's split, about 0.25 fF is the dummies' VSS strips beside
+  the SN drains of the outer A fingers; the rest lies with the mux drains on SN, which are the
+  outer ones on port A's slice. The next drawing turns the A fingers so that their drains face
+  the B drains, and crosses the SN and SNB lines once at the slice centre.

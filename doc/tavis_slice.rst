@@ -16,10 +16,11 @@ The two ported slices differ only in the entry from the array tracks. Each slice
 written as a two-slice array (``tavis_slice_x2``, ``tavis_slice_b_x2``), so that DRC sees the
 seam.
 
-Every slice is 9.2 um wide, the pitch of two cells. The boosted slices are 27.375 um tall and
-the plain one 18.925 um. The LVS figure of ``signoff run signoff/tavis_slice.toml`` (2026-12-25,
-22:22 UTC) is 262.80 um2 for either boosted slice and 181.68 um2 for the plain one; it counts
-the wells, which run 0.2 um past each side edge, while the LEF outline keeps the 9.2 um pitch.
+Every slice is 9.2 um wide, the pitch of two cells. The boosted slices are 28.075 um tall and
+the plain one 19.625 um. The LVS figure of ``signoff run`` on the three slice configurations
+(2026-12-25, runs ending 22:45 to 22:47 UTC) is 269.52 um2 for either boosted slice and
+188.40 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while the LEF outline
+keeps the 9.2 um pitch.
 
 Floor plan
 ----------
@@ -30,12 +31,22 @@ From the top edge down:
   column's body tracks, so the two lines of a pair have the same length and shape;
 - each column's precharge and equaliser under that column, PCH_N below them;
 - each column's two mux devices mirrored about the column centre, between SEL1_N and SEL0_N;
-- SN and SNB crossing the slice once as a pair on metal 3;
-- the latch-node precharge and equaliser, then the PMOS pair;
-- the input pair as fingers A B B A with a dummy at each end, the VSS rail, SAE;
+- SN and SNB crossing the slice once as a pair on metal 3, over a VDD plate on metal 1;
+- the latch-node precharge and equaliser, a VDD rail, then the PMOS pair;
+- a VSS rail, the input pair as fingers A B B A with a dummy at each end, the VSS rail, SAE;
 - the tail switch as two fingers mirrored about the centre;
 - the chain (I1, D1, D2, I2 and the plate NAND), NMOS over PMOS;
 - the capacitor, unrotated, with its top plate (metal 4) on the tail.
+
+The routes of the two latch nodes are drawn as mirror images wherever the circuit allows:
+
+- every mux drain drops on metal 2 to the lower metal 3 line, so the four drops have one length
+  and each crosses the other node's line once;
+- the SNB track starts level with the SN track and runs on below the input pair's SNB line;
+- the PMOS pair's SN route (below the pair) and SNB route (above it) each run 0.33 um from a VDD
+  rail, and the input pair's SN and SNB lines each 0.32 um from a VSS rail;
+- PCH_N reaches the latch-node precharge on metal 4 at the slice centre, well above the bitlines
+  and the latch-node tracks.
 
 Taps run edge to edge and every diffusion stays at least 0.315 um from the side edges. The
 VDD rails are joined through the wells and the VSS rails through the substrate inside the
@@ -47,7 +58,9 @@ Sizes
 Every device size is a variable at the top of ``layout/tavis_slice.tcl`` (``size(...)``), and
 the routing follows it. A resize changes that line and the matching line of the schematic;
 ``bitline_equaliser`` set to 0 draws the bitline precharge without its equaliser. DRC and LVS
-were run with the sizes of the schematics in this commit only.
+were run with the sizes of the schematics in this commit, and once more in a scratch copy with
+the chain at i1n_w 1.5, i2p_w 3, i3pb_w 1, i3na_w 3, i3nb_w 3 and delay_l 0.3 um (both ported
+slices and their arrays passed; the boosted slice then measures 303.12 um2).
 
 Ports
 -----
@@ -74,24 +87,33 @@ VSS      metal 1 rails across the slice (ground)
 Extracted figures
 -----------------
 
-The latch_cap bench of the slice configuration gives each latch node's total capacitance and,
+The latch_cap bench of each ported configuration gives each latch node's total capacitance and,
 per aggressor, its coupling to SN and SNB and to the two lines of each bitline pair, with the
-aggressor driven by 1 V AC and the victims held at AC ground. Figures of port A's slice at tt,
-extracted, from ``signoff run signoff/tavis_slice.toml`` (2026-12-25, 22:22 UTC):
+aggressor driven by 1 V AC and the victims held at AC ground. The tail and the plate are inner
+nets that a deck cannot drive, so the inner_coupling bench sums the extracted capacitors
+between them and the latch nodes. Their device capacitances are not in that sum; the input pair
+gives the tail the same gate overlap on both nodes. Figures at tt, extracted, from ``signoff run
+signoff/tavis_slice.toml`` (ending 22:45 UTC) and ``signoff run signoff/tavis_slice_b.toml -j 2``
+(ending 22:47 UTC), 2026-12-25, as SN less SNB and each pair's true line less its complement, in fF:
 
-============ ========= ========= =========== ================ ================
-Aggressor    SN (fF)   SNB (fF)  SN - SNB    BL0 - BLB0 (fF)  BL1 - BLB1 (fF)
-============ ========= ========= =========== ================ ================
-PCH_N        0.244     0.472     -0.228      -0.035           -0.035
-SAE          0.062     0.052     0.010       0                0
-SEL0_N       0.323     0.271     0.052       0.0002           0.0002
-SEL1_N       0.174     0.159     0.015       0.0008           0.0009
-============ ========= ========= =========== ================ ================
+============ ========== ============ ============ ========== ============ ============
+Aggressor    A: SN-SNB  A: BL0-BLB0  A: BL1-BLB1  B: SN-SNB  B: BL0-BLB0  B: BL1-BLB1
+============ ========== ============ ============ ========== ============ ============
+PCH_N        -0.018     -0.014       -0.014       0.003      0.010        0.010
+SAE          0.010      0            0            0.010      0            0
+SEL0_N       0.036      0.0002       0            0.041      0.0002       0.0004
+SEL1_N       0.016      -0.0005      -0.0002      0.016      0.002        0.002
+tail         -0.007                               -0.007
+plate        0                                    0
+============ ========== ============ ============ ========== ============ ============
 
-Each bitline couples mostly to its own latch node through its mux device: BL0 0.221 fF to SN
-against BLB0 0.240 fF to SNB, and BL1 0.253 fF to SN against BLB1 0.246 fF to SNB. The plate and
-the tail are inner nets that the bench cannot drive, so their coupling is not measured.
+PCH_N couples 0.272 fF to SN and 0.290 fF to SNB on port A's slice (0.244 and 0.472 before the
+routes were moved). Each bitline couples mostly to its own latch node through its mux device.
+On port A's slice BL0 gives SN 0.261 fF against BLB0 to SNB 0.240 fF, and BL1 gives SN 0.252 fF
+against BLB1 to SNB 0.206 fF. On port B's slice the same figures are 0.225 against 0.198 fF
+and 0.253 against 0.209 fF.
 
-The latch nodes hold 13.95 fF (SN) and 13.38 fF (SNB), 4.27 % apart, outside the 2 % aim of
-the row latch_node_match. PCH_N, SEL0_N and the bitline pairs against PCH_N are above the
-0.02 fF aim; see "Latch nodes unequal on the redrawn slice" in the design failures.
+The latch nodes hold 14.84 fF (SN) and 14.34 fF (SNB) on port A's slice, 3.50 % apart, and
+14.70 and 14.46 fF on port B's, 1.66 % apart, against the 2 % aim of latch_node_match. SEL0_N
+on both slices, the bitline-to-latch-node pairs and port A's totals are still outside the aims;
+see "Latch nodes unequal on the redrawn slice" in the design failures.

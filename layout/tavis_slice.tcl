@@ -269,7 +269,8 @@ proc draw_slice {cell boosted port} {
     foreach x $drains net $nets {
         via1v $x $ymv
         set y [expr {$net eq "SN" ? $ysn : $ysnb}]
-        vwire m2 $x $ymv $y
+        vwire m2 $x $ymv $ysnb
+        square m2 $x $ysnb 0.37
         via2 $x $y
     }
     set x1 [expr {[lindex $drains 0] - 0.185}]
@@ -279,9 +280,12 @@ proc draw_slice {cell boosted port} {
     via2 $xs $ysn
     via2 $xb $ysnb
 
-    # LATCH-NODE PRECHARGE
+    # VDD under the pair, so that the select lines above see both lines alike
     set yr2 -7.0
     rail VDD $yr2
+    R m1 0 [expr {$yr2 + 0.24}] 9.2 [expr {$ysel0 - 0.255}]
+
+    # LATCH-NODE PRECHARGE
     set yl [expr {$yr2 - 2.0}]
     set vdd [precharge xpcl $xc $yl $size(latch_pre_w) 1]
     foreach x $vdd {
@@ -292,18 +296,24 @@ proc draw_slice {cell boosted port} {
     via1 [expr {$xc + 0.24}] $ylv
     hwire m2 $ylv $xs [expr {$xc - 0.24}] 0.32
     hwire m2 $ylv [expr {$xc + 0.24}] $xb 0.32
-    # PCH_N drop from the precharge line to the middle gate contact
+    # PCH_N drop from the precharge line to the middle gate contact. It runs on metal 4, since
+    # on metal 2 it coupled more to the inner bitline of each column and to the SNB drops.
     set ylg [expr {$yl + $size(latch_pre_w) + 0.82}]
     via1 $xc $ypch
     via1 $xc $ylg
-    vwire m2 $xc $ylg $ypch 0.2
+    foreach y [list $ypch $ylg] {
+        via2 $xc $y
+        via3 $xc $y
+        square m3 $xc $y 0.5
+    }
+    vwire m4 $xc $ylg $ypch 0.3
 
     # PMOS PAIR
     # XMP1 (drain SN) left with its gate contact above, XMP2 (drain SNB) right with its gate
     # contact below; each drain reaches the other gate past the diffusion, so the pair is the
     # same under a half turn. Sources inside, to the rail below on metal 2.
     set pw [expr {0.58 + $size(pmos_l)}]
-    set yd [expr {$yl - 0.3 - $size(pmos_w) - 0.45}]
+    set yd [expr {$yl - 1.45 - $size(pmos_w)}]
     set p1 [fet xmp1 p [expr {$xc - 0.17 - $pw}] $yd $size(pmos_w) $size(pmos_l) top]
     set p2 [fet xmp2 p [expr {$xc + 0.17}] $yd $size(pmos_w) $size(pmos_l) bot]
     set ytop [expr {$yd + $size(pmos_w)}]
@@ -319,6 +329,10 @@ proc draw_slice {cell boosted port} {
     via1flat $xb $yup
     set yv3 [expr {$yd - 1.0}]
     rail VDD $yv3
+    # VDD rail above the pair, at the gap the SN route has to the rail below, so that the SNB
+    # route is kept off the precharge's PCH_N contacts
+    set yv2 [expr {$yup + 0.68}]
+    rail VDD $yv2
     set yqv [expr {$yd + $size(pmos_w) / 2.0}]
     via1 [lindex $p1 1] $yqv
     via1 [lindex $p2 0] $yqv
@@ -347,8 +361,8 @@ proc draw_slice {cell boosted port} {
     }
     set yup [expr {$yn + $size(pair_w) + 0.275}]
     set ydn [expr {$yn - 0.275}]
-    set ysh [expr {$yup + 0.56}]
-    hwire m1 $ysh 0.6 8.6 0.25                                  ;# shield
+    set ysh [expr {$yup + 0.675}]
+    rail VSS $ysh
     hwire m1 $yup [expr {$xs - 0.16}] [expr {$xb + 0.16}] 0.23  ;# A gates, B drains
     hwire m1 $ydn [expr {$xs - 0.16}] [expr {$xb + 0.16}] 0.23  ;# B gates, A drains
     # B drains up, A drains down
@@ -378,11 +392,12 @@ proc draw_slice {cell boosted port} {
     rail VSS $yvss
     foreach k {0 5} {
         set x [expr {$x0 + $k * $pitch}]
-        R m1 [expr {$x + 0.03}] $yvss [expr {$x + $fw - 0.03}] [expr {$ysh + 0.125}]
+        R m1 [expr {$x + 0.03}] $yvss [expr {$x + $fw - 0.03}] $ysh
     }
     # Track ends and ports of the latch nodes
     vwire m2 $xs $ysn $ydn
-    vwire m2 $xb $ysnb $yup
+    vwire m2 $xb $ysn [expr {($yup + $ydn) / 2.0}]
+    square m2 $xb $ysn 0.37
 
     # TAIL SWITCH
     # Two fingers mirrored about the centre, drains inside to the tail, gates on SAE above.
@@ -518,7 +533,7 @@ proc draw_slice {cell boosted port} {
     pin SAE m1 0.1 $ysae input signal
     pin SN m2 $xs $ydn inout signal
     pin SNB m2 $xb $yup inout signal
-    foreach y [list -1.3 $yr2 $yv3] {
+    foreach y [list -1.3 $yr2 $yv2 $yv3] {
         pin VDD m1 0.1 $y inout power
     }
     if {$boosted} {
