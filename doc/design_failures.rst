@@ -758,3 +758,35 @@ CPU time, 157.6 min against the 150 min allowed.
   1.73 to 2.17 % at tt and from 4.20 to 3.97 % at sf_cold (doc/model.rst). The next clean-clone
   run (commit f124f0a) took 137.1 min of CPU, and a rerun at 78c2116 took 141.6 min.
 
+
+Latch nodes unequal on the redrawn slice
+----------------------------------------
+
+The slice redrawn for both ports (per-column mux, SN and SNB crossing as one pair, the
+one-shot chain) gives SN 13.95 fF and SNB 13.38 fF, 4.27 % apart against the 2 % aim, and
+PCH_N couples 0.244 fF to SN against 0.472 fF to SNB, PCH_N 0.035 fF more to BLB0 than to BL0
+and SEL0_N 0.052 fF more to SN than to SNB, all above the 0.02 fF aim (latch_cap bench,
+``signoff run signoff/tavis_slice.toml``, 2026-12-25, 22:22 UTC, extracted, tt). The plain
+slice's offset sigma rose to 8.63 mV over its 40 seeds in the same day's run of
+signoff/tavis_slice_plain.toml, against 8 mV allowed.
+
+- Cause: the SNB route over the PMOS pair passes 0.18 um under the latch-node precharge's
+  PCH_N gate contacts, while the SN route runs below the pair. In each column the PCH_N gate
+  contacts of the bitline precharge sit under the complement line's finger. The offset run
+  also carries the new PMOS pair (1/0.15 um), so the layout's share of its rise is not
+  separated yet.
+- Fix, second drawing (routes only, sizes unchanged): a VDD rail between the latch-node
+  precharge and the PMOS pair, at the gap the SN route has to the rail below it; PCH_N taken to
+  the latch-node precharge on metal 4 in place of a metal 2 drop beside the bitlines; the four
+  mux drains dropped to one length; the SNB track begun level with the SN track; a VSS rail in
+  place of the input pair's shield; a VDD plate on metal 1 under the SN and SNB lines. PCH_N now
+  couples 0.272 fF to SN against 0.290 fF to SNB, -0.014 fF between the lines of each bitline
+  pair, and the tail -0.007 fF and the plate 0 fF (port A, tt, extracted, ``signoff run
+  signoff/tavis_slice.toml``, 2026-12-25, ending 22:45 UTC). Port B's slice gives PCH_N 0.003 fF
+  (``signoff run signoff/tavis_slice_b.toml -j 2``, ending 22:47 UTC).
+- Still open: SEL0_N 0.036 fF (port A) and 0.041 fF (port B) more to SN, because SN is the metal
+  3 line nearer the select lines. The totals are 14.84 against 14.34 fF on port A's slice (3.50
+  %) and 1.66 % on port B's. Of port A's split, about 0.25 fF is the dummies' VSS strips beside
+  the SN drains of the outer A fingers; the rest lies with the mux drains on SN, which are the
+  outer ones on port A's slice. The next drawing turns the A fingers so that their drains face
+  the B drains, and crosses the SN and SNB lines once at the slice centre.
