@@ -163,6 +163,34 @@ def split(run, latch, statistic="min"):
     return worst(splits, statistic)[1]
 
 
+# Freeze timing of every read, from the trigger (WLOFF_N falling) to the selected wordline's fall
+# and to the rise of the selected column's mux select, each at 50 %.
+def freeze_delays(run, port, target):
+    delays = []
+    for cycle, op in run.reads(port):
+        start = run.clock_edge(port, cycle)
+        stop = run.edges[cycle] + run.period / 2
+        trigger_node = f"xdut.xport{port}.wloff_n"
+        if target == "wordline":
+            node, edge = f"xdut.wl{port}{row_of(op.address)}", "fall"
+        else:
+            node, edge = f"xdut.xport{port}.sel{op.address & 1}_n", "rise"
+        try:
+            trigger = wave.cross(run.time, run.vector(trigger_node), run.half, "fall",
+                                 after=start, before=stop)
+        except MeasureError:
+            raise MeasureError(f"{trigger_node} has no fall in cycle {cycle}") from None
+        try:
+            reached = wave.cross(run.time, run.vector(node), run.half, edge,
+                                 after=trigger, before=stop)
+        except MeasureError:
+            raise MeasureError(f"{node} has no {edge} after the trigger in cycle {cycle}") from None
+        delays.append((f"{node} cycle {cycle}", (reached - trigger) * 1e12))
+    if not delays:
+        raise MeasureError(f"no reads on port {port}")
+    return worst(delays, "max")[1]
+
+
 def energy(run, port):
     cycles = run.expect["lone_reads"][port]
     if not cycles:
@@ -205,6 +233,10 @@ def figures(bench, run, log):
                  ("latch_split_mv", lambda: split(run, latch=True)),
                  ("latch_split_max_mv", lambda: split(run, latch=True, statistic="max")),
                  ("split_max_mv", lambda: split(run, latch=False, statistic="max")),
+                 ("freeze_a_wordline_ps", lambda: freeze_delays(run, "a", "wordline")),
+                 ("freeze_a_mux_ps", lambda: freeze_delays(run, "a", "mux")),
+                 ("freeze_b_wordline_ps", lambda: freeze_delays(run, "b", "wordline")),
+                 ("freeze_b_mux_ps", lambda: freeze_delays(run, "b", "mux")),
                  ("energy_a_pj", lambda: energy(run, "a")),
                  ("energy_b_pj", lambda: energy(run, "b"))]
         for port in PORTS:

@@ -1,4 +1,5 @@
 import io
+import pathlib
 
 import numpy as np
 import pytest
@@ -173,3 +174,66 @@ def test_split_fails_without_sense_enable():
     run.plot.vectors["xdut.xporta.sae"] = np.zeros_like(TIME)
     with pytest.raises(post.MeasureError, match="SAE does not rise"):
         post.split(run, latch=True)
+
+
+@pytest.mark.parametrize("latch_mv", [(150.0, 90.0), (90.0, 150.0)])
+def test_largest_latch_split_takes_the_larger_pair_in_either_order(latch_mv):
+    run = split_plot(latch_mv, (300.0, 300.0))
+    assert post.split(run, latch=True, statistic="max") == pytest.approx(150.0, abs=0.5)
+
+
+@pytest.mark.parametrize("bitline_mv", [(320.0, 210.0), (210.0, 320.0)])
+def test_largest_bitline_split_takes_the_larger_pair_in_either_order(bitline_mv):
+    run = split_plot((150.0, 150.0), bitline_mv)
+    assert post.split(run, latch=False, statistic="max") == pytest.approx(320.0, abs=0.5)
+
+
+# FREEZE
+# The trigger (WLOFF_N) falls at 12.1 ns. The selected wordline (row 1) falls 40 ps later and the
+# odd column's select rises 70 ps later.
+
+def freeze_run(wordline_back_ns=12.14, select_back_ns=12.17, select_falls=True):
+    run = timing_run({0: 12.8, 1: 12.95})
+    vectors = {name: run.plot[name] for name in run.plot.names}
+    vectors["xdut.wla1"] = ramp(EVENTS["xdut.wla1"], back_ns=wordline_back_ns)
+    vectors["xdut.xporta.sel1_n"] = ramp(11.5, falling=select_falls, back_ns=select_back_ns)
+    names = list(vectors)
+    return post.Run(run.expect, raw.Plot("synthetic", "Transient Analysis", False, names, vectors))
+
+
+def test_freeze_delays_have_known_answers():
+    run = freeze_run()
+    assert post.freeze_delays(run, "a", "wordline") == pytest.approx(40.0, abs=1.0)
+    assert post.freeze_delays(run, "a", "mux") == pytest.approx(70.0, abs=1.0)
+
+
+def test_freeze_mux_is_the_rising_select():
+    # A select that rises at the read and falls after the trigger is a swapped edge.
+    run = freeze_run(select_falls=False)
+    with pytest.raises(post.MeasureError, match="sel1_n has no rise"):
+        post.freeze_delays(run, "a", "mux")
+
+
+def test_freeze_fails_without_a_trigger():
+    run = freeze_run()
+    run.plot.vectors["xdut.xporta.wloff_n"] = np.full_like(TIME, VDD)
+    with pytest.raises(post.MeasureError, match="wloff_n has no fall"):
+        post.freeze_delays(run, "a", "wordline")
+
+
+# COMMAND LINE
+
+READ_EXPECT = str(pathlib.Path(__file__).resolve().parent.parent / "benches" / "stim" / "read.json")
+
+
+def test_main_fails_on_a_missing_raw_file(tmp_path, capsys):
+    assert post.main(["read", READ_EXPECT, str(tmp_path / "absent.raw")]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+def test_main_fails_on_a_truncated_raw_file(rc_raw_files, tmp_path, capsys):
+    data = rc_raw_files["binary"].read_bytes()
+    path = tmp_path / "half.raw"
+    path.write_bytes(data[:len(data) // 2])
+    assert post.main(["read", READ_EXPECT, str(path)]) == 1
+    assert "error" in capsys.readouterr().err
