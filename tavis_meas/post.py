@@ -164,7 +164,9 @@ def split(run, latch, statistic="min"):
 
 
 # Freeze timing of every read, from the trigger (WLOFF_N falling) to the selected wordline's fall
-# and to the rise of the selected column's mux select, each at 50 %.
+# and to the rise of the selected column's mux select, each at 50 %. The select can close a
+# little before the trigger's 50 % point (ff_hot), so each net's closing edge is the first one
+# after it opened in that cycle, and the delay may be negative.
 def freeze_delays(run, port, target):
     delays = []
     for cycle, op in run.reads(port):
@@ -172,19 +174,21 @@ def freeze_delays(run, port, target):
         stop = run.edges[cycle] + run.period / 2
         trigger_node = f"xdut.xport{port}.wloff_n"
         if target == "wordline":
-            node, edge = f"xdut.wl{port}{row_of(op.address)}", "fall"
+            node, opening, edge = f"xdut.wl{port}{row_of(op.address)}", "rise", "fall"
         else:
-            node, edge = f"xdut.xport{port}.sel{op.address & 1}_n", "rise"
+            node, opening, edge = f"xdut.xport{port}.sel{op.address & 1}_n", "fall", "rise"
         try:
             trigger = wave.cross(run.time, run.vector(trigger_node), run.half, "fall",
                                  after=start, before=stop)
         except MeasureError:
             raise MeasureError(f"{trigger_node} has no fall in cycle {cycle}") from None
         try:
+            opened = wave.cross(run.time, run.vector(node), run.half, opening,
+                                after=start, before=stop)
             reached = wave.cross(run.time, run.vector(node), run.half, edge,
-                                 after=trigger, before=stop)
+                                 after=opened, before=stop)
         except MeasureError:
-            raise MeasureError(f"{node} has no {edge} after the trigger in cycle {cycle}") from None
+            raise MeasureError(f"{node} has no {opening} and {edge} in cycle {cycle}") from None
         delays.append((f"{node} cycle {cycle}", (reached - trigger) * 1e12))
     if not delays:
         raise MeasureError(f"no reads on port {port}")

@@ -210,8 +210,13 @@ def test_freeze_delays_have_known_answers():
 def test_freeze_mux_is_the_rising_select():
     # A select that rises at the read and falls after the trigger is a swapped edge.
     run = freeze_run(select_falls=False)
-    with pytest.raises(post.MeasureError, match="sel1_n has no rise"):
+    with pytest.raises(post.MeasureError, match="sel1_n has no fall and rise"):
         post.freeze_delays(run, "a", "mux")
+
+
+def test_freeze_delay_is_negative_for_a_select_ahead_of_the_trigger():
+    run = freeze_run(select_back_ns=12.08)
+    assert post.freeze_delays(run, "a", "mux") == pytest.approx(-20.0, abs=1.0)
 
 
 def test_freeze_fails_without_a_trigger():
