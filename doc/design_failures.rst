@@ -758,3 +758,93 @@ CPU time, 157.6 min against the 150 min allowed.
   1.73 to 2.17 % at tt and from 4.20 to 3.97 % at sf_cold (doc/model.rst). The next clean-clone
   run (commit f124f0a) took 137.1 min of CPU, and a rerun at 78c2116 took 141.6 min.
 
+Wordline freeze slower than 40 ps
+---------------------------------
+
+This one is open. Each wordline now has its own 6 um NMOS to VSS, gated by a freeze net that
+an inverter in the row decoder (16 um PMOS, 1 um NMOS) drives from WLOFF_N, and WLOFF_N still
+lifts the row gate to turn the driver off. The select pull-ups and their NAND went from 6 to
+8 um for the 1 um mux devices, and the dummy driver's PMOS from 5 to 8 um. The read bench gave
+the figures below with schematic slices carrying the third-cut amplifier sizes and no bitline
+equalisers (`signoff sim signoff/tavis.toml read --corner C --schematic`, 2026-12-25, tt at
+23:00 and ss_cold at 23:07 UTC, ff_hot at 22:51 UTC with the earlier 4 um PCH_N driver).
+Delays run from WLOFF_N falling to the selected wordline falling and to the select rising, at
+50 %, worst read.
+
+======== ============ ========= ================ ================ ===========
+corner   wordline, ps mux, ps   latch split, mV  bitline split,   access, ns
+                                                 mV
+======== ============ ========= ================ ================ ===========
+tt       84.9         43.0      69.5 to 147.3    689 to 1008      1.657
+ss_cold  121.4        68.9      77.7 to 127.0    778 to 958       2.565
+ff_hot   61.0         16.8      93.4 to 167.7    683 to 1114      1.290
+======== ============ ========= ================ ================ ===========
+
+The same bench before the change (1 um mux devices, equalisers in, same amplifier, 22:09 UTC)
+gave 117 and 81 ps at tt, latch-node splits of 185 to 286 mV and bitline splits of 879 to
+1252 mV. The latch-node split is now inside 60 to 200 mV at the three corners. With the
+equalisers still in, the same freeze gave 73.7 to 200.7 mV at tt and 53.3 to 111.6 mV at
+ss_cold, outside that window at both ends.
+
+The read bench takes time points 30 to 70 ps apart around the freeze (its .tran sets no step
+limit), so these delays are read off straight lines between points and hold to some tens of
+ps.
+
+- Cause: the trigger falls 65 ps after the selected wordline's 50 % point at tt, while the
+  wordline is still rising (1.5 V), and the 8 um driver PMOS holds it up until WLOFF_N is
+  below the threshold of the row gate's stack device. The freeze net itself reaches 50 % 45 to
+  55 ps after WLOFF_N, because WLOFF_N carries the eight row gates and falls slowly. In a
+  scratch deck of the row decoder with the trigger NAND and lumped wordline loads at tt
+  (ngspice, schematic, deck not kept), a light NAND of its own for the freeze still put it
+  37 to 58 ps after WLOFF_N, and a NOR on the dummy row gate's output slowed DWL by 80 ps.
+- The bitline already falls 6 to 9 mV/ps at tt and is 0.4 V down by the trigger, so 350 mV
+  needs the wordline off about 50 ps after it opens, before the dummy wordline can trip any
+  gate. A freeze timed from the dummy wordline can't reach that with two gates and a
+  wordline fall behind it.
+- Next step: a trigger ahead of the dummy wordline's 50 % point, or a lower cell current (the
+  longer access channel of the cell aim) so that the bitlines fall slower than the freeze.
+
+Read energy, fourth attempt
+---------------------------
+
+This one is open. With the freeze above, 1 um mux devices, the bitline precharge without its
+equaliser, a 3 um PCH_N pull-up and the third-cut amplifier sizes in the slices, `make energy`
+at tt (2026-12-25, started 22:55 UTC, schematic slices) gave 7.210 pJ for a lone port A read
+and 7.188 pJ for port B, against the 4 pJ limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block type
+     - second cut (pJ)
+     - fourth attempt (pJ)
+   * - registers
+     - 0.318
+     - 0.320
+   * - timer
+     - 1.656
+     - 1.732
+   * - row decoder
+     - 0.720
+     - 1.014
+   * - slices
+     - 2.008
+     - 3.582
+   * - output latches
+     - 0.541
+     - 0.546
+   * - whole macro
+     - 5.259
+     - 7.210
+
+- Cause: the slices carry most of the rise. The read bench at tt on the same netlists with
+  the second-cut amplifier in the slices read 5.455 pJ against 7.306 pJ with the third-cut
+  sizes (`signoff sim signoff/tavis.toml read --corner tt --schematic`, 22:41 and 22:44 UTC),
+  so those sizes add about 116 fJ a slice. The freeze adds about 0.3 pJ in the row decoder
+  (its net of about 80 fF and the current while the pull-down fights the driver PMOS) and
+  saves less than that, because the wordline still falls 84 ps after the trigger.
+- Without the equaliser a written bitline is back within 10 mV of VDD 0.986 ns after PCH_N
+  falls at ss_cold and 1.021 ns at sf_cold (0.861 ns at ss_cold with it), the write and reads
+  at sf_cold have no error, and a slice takes 7.6 fJ from PCH_N against 9.6 fJ
+  (`python3 scripts/run_deck.py benches/column.sp --corner C`, 2026-12-25, schematic).
+
