@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep energy column crossings compare datasheet_plots logic flow budgets clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep energy column crossings compare compare_macro datasheet_plots logic flow budgets clean
 
 all: ctrl
 
@@ -98,6 +98,11 @@ crossings: ctrl layout
 compare: layout
 	$(PYTHON) scripts/compare.py
 
+# The macro read at ss_cold with the boosted slices, as signed off, and again with the plain
+# slice in all 32 positions, same timer and stimulus; two macro runs under build/compare_macro.
+compare_macro: ctrl layout
+	$(PYTHON) scripts/compare_macro.py --corner ss_cold
+
 # DATASHEET FIGURES (committed)
 # Access against corner from a signoff run's values.csv, reaction against split and the tail
 # waveform from make compare, and the model's reaction points when MODEL names a model run.
@@ -148,17 +153,18 @@ pytest: ctrl
 # four at a time fit in 24 GB.
 JOBS ?= 4
 
-# The slice configurations run beside the macro's, on their own cores and logs, and all three
-# verdicts are printed and must pass or stand open.
+# The slice configurations run beside the macro's, one core each with their own logs, and all
+# four verdicts are printed and must pass or stand open.
 signoff: ctrl layout
 	mkdir -p build
 	signoff run signoff/tavis_slice.toml -j 1 > build/signoff_slice.log 2>&1 & slice=$$!; \
+	signoff run signoff/tavis_slice_b.toml -j 1 > build/signoff_slice_b.log 2>&1 & slice_b=$$!; \
 	signoff run signoff/tavis_slice_plain.toml -j 1 > build/signoff_slice_plain.log 2>&1 & plain=$$!; \
 	signoff run signoff/tavis.toml -j $(JOBS); main=$$?; \
-	wait $$slice; slice=$$?; wait $$plain; plain=$$?; \
-	cat build/signoff_slice.log build/signoff_slice_plain.log; \
-	echo "verdicts: tavis $$main, tavis_slice $$slice, tavis_slice_plain $$plain"; \
-	test $$main -eq 0 && test $$slice -eq 0 && test $$plain -eq 0
+	wait $$slice; slice=$$?; wait $$slice_b; slice_b=$$?; wait $$plain; plain=$$?; \
+	cat build/signoff_slice.log build/signoff_slice_b.log build/signoff_slice_plain.log; \
+	echo "verdicts: tavis $$main, tavis_slice $$slice, tavis_slice_b $$slice_b, tavis_slice_plain $$plain"; \
+	test $$main -eq 0 && test $$slice -eq 0 && test $$slice_b -eq 0 && test $$plain -eq 0
 	$(PYTHON) scripts/bench_times.py build/signoff
 
 clean:

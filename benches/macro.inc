@@ -3,6 +3,7 @@
 .include ../spice/tavis_port.spice
 .include ../spice/tavis_array.spice
 .include ../spice/tavis_slice.spice
+.include ../spice/tavis_slice_b.spice
 .include ../build/tavis_ctrl.spice
 
 * SOLVER

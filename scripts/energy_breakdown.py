@@ -24,17 +24,19 @@ INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+\S+", re.IGNORECASE)
 ARRAY = "cell_array"
 
-# Block types of tavis_port and their share of the energy budget per read, in pJ. The timer
-# carries CLKI with the replica path, PCH_N, SEL_N and SAE; the slices the latch nodes, boost
-# capacitors, bitlines, tails and chains.
+# Block types of the port subcircuits and their share of the third-cut energy budget per
+# read, in pJ. The timer carries CLKI with the replica path, PCH_N, SEL_N and SAE; the slices
+# the latch nodes, boost capacitors, bitlines, tails and chains.
 BLOCKS = {
     "tavis_ctrl": ("registers", 0.2),
-    "tavis_timer": ("timer", 1.08),
-    "tavis_rowdec": ("row_decoder", 0.5),
-    "tavis_slice": ("slices", 1.27),
+    "tavis_timer": ("timer", 1.12),
+    "tavis_rowdec": ("row_decoder", 0.7),
+    "tavis_slice": ("slices", 1.3),
     "tavis_write": ("write_drivers", 0.0),
-    "tavis_dout": ("output_latches", 0.6),
+    "tavis_dout": ("output_latches", 0.45),
 }
+# Port B's slices are the same block drawn for the inner bitline tracks.
+SAME_BLOCK = {"tavis_slice_b": "tavis_slice"}
 
 
 def statements(text):
@@ -54,7 +56,7 @@ def metered_port(text):
     for line in statements(text):
         words = line.split()
         if words and words[0].lower().startswith("x"):
-            subckt = words[-1]
+            subckt = SAME_BLOCK.get(words[-1], words[-1])
             if subckt not in BLOCKS:
                 raise ValueError(f"{words[0]} is a {subckt}, which has no block type")
             if words[1:-1].count("VDD") != 1:
@@ -64,6 +66,7 @@ def metered_port(text):
             line = " ".join([words[0]] + [f"vdd_{kind}" if word == "VDD" else word for word in words[1:]])
         elif words and words[0].lower() == ".ends":
             out += [f"vmeter_{kind} VDD vdd_{kind} 0" for kind, _ in BLOCKS.values() if kind in seen]
+            seen = set()
         out.append(line)
     return "\n".join(out) + "\n"
 

@@ -24,13 +24,13 @@ def wrap(words, indent="+ "):
     return ("\n" + indent).join(lines)
 
 
-def port():
+def port(name, slice_cell):
     # Supplies first: ngspice turns a node at position 100 or later of an
     # instance line into a parameter expression when its name matches a
     # parameter (VDD against the deck's vdd).
     pins = (["VDD", "VSS", "CLK", "EN", "WE"] + names("A", 4) + names("D", BITS) + names("Q", BITS) + ["RST_N"]
             + names("WL", ROWS) + names("BL", COLUMNS) + names("BLB", COLUMNS))
-    out = [HEADER, f".subckt tavis_port {wrap(pins)}", "", "* REGISTERS"]
+    out = [f".subckt {name} {wrap(pins)}", "", "* REGISTERS"]
     ctrl = (["clki", "RST_N", "EN", "WE"] + names("A", 4) + names("D", BITS) + ["en_q", "we_q"]
             + names("a", 4, "_q") + names("d", BITS, "_q") + ["rep_q", "rep_old", "VDD", "VSS"])
     out.append(f"xctrl {wrap(ctrl)} tavis_ctrl")
@@ -40,7 +40,7 @@ def port():
     out += ["", "* COLUMN SLICES, WRITE DRIVERS AND OUTPUTS"]
     for bit in range(BITS):
         even, odd = 2 * bit, 2 * bit + 1
-        out.append(f"xslice{bit} BL{even} BLB{even} BL{odd} BLB{odd} pch_n sel0_n sel1_n sae sn{bit} snb{bit} VDD VSS tavis_slice")
+        out.append(f"xslice{bit} BL{even} BLB{even} BL{odd} BLB{odd} pch_n sel0_n sel1_n sae sn{bit} snb{bit} VDD VSS {slice_cell}")
         out.append(f"xwrite{even} BL{even} BLB{even} d{bit}_q wcol0 VDD VSS tavis_write")
         out.append(f"xwrite{odd} BL{odd} BLB{odd} d{bit}_q wcol1 VDD VSS tavis_write")
         out.append(f"xdout{bit} sn{bit} snb{bit} sae RST_N Q{bit} VDD VSS tavis_dout")
@@ -60,11 +60,14 @@ def top():
     out += ["", "* PORTS"]
     for p, wl, bl, blb in (("A", "wla", "bla", "blab"), ("B", "wlb", "blb", "blbb")):
         nets = ["VDD", "VSS"] + side(p) + ["RST_N"] + names(wl, ROWS) + names(bl, COLUMNS) + names(blb, COLUMNS)
-        out.append(f"xport{p.lower()} {wrap(nets)} tavis_port")
+        out.append(f"xport{p.lower()} {wrap(nets)} tavis_port_{p.lower()}")
     out += [".ends", ""]
     return "\n".join(out)
 
 
 if __name__ == "__main__":
-    (ROOT / "spice" / "tavis_port.spice").write_text(port())
+    # Port A's slices sit on the outer bitline tracks of each column pair and port B's on the
+    # inner ones, so the two ports take their own drawing of the slice.
+    ports = [port("tavis_port_a", "tavis_slice"), port("tavis_port_b", "tavis_slice_b")]
+    (ROOT / "spice" / "tavis_port.spice").write_text(HEADER + "\n".join(ports))
     (ROOT / "spice" / "tavis.spice").write_text(top())

@@ -40,6 +40,17 @@ def test_each_block_type_gets_its_own_meter():
     assert lines.index(meters[-1]) < lines.index(".ends")
 
 
+def test_port_b_slices_share_the_slice_meter_and_each_port_gets_its_own():
+    second = PORT.replace("tavis_port ", "tavis_port_b ").replace("VSS tavis_slice", "VSS tavis_slice_b")
+    second = second.replace("xdout0 sn0 snb0 sae RST_N Q0 VDD VSS tavis_dout\n", "")
+    lines = breakdown.metered_port(PORT + second).splitlines()
+    assert "xslice0 BL0 BLB0 pch_n vdd_slices VSS tavis_slice_b" in lines
+    ends = [index for index, line in enumerate(lines) if line == ".ends"]
+    assert len(ends) == 2
+    second_meters = [line for line in lines[ends[0]:ends[1]] if line.startswith("vmeter_")]
+    assert second_meters == ["vmeter_registers VDD vdd_registers 0", "vmeter_slices VDD vdd_slices 0"]
+
+
 def test_unknown_block_is_refused():
     with pytest.raises(ValueError, match="no block type"):
         breakdown.metered_port(PORT.replace("tavis_dout", "tavis_replica"))

@@ -28,7 +28,7 @@ xport vdd 0 clk en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 q1 q2 q3 q4 q5 q
 + bl9 bl10 bl11 bl12 bl13 bl14 bl15 bl16 bl17 bl18 bl19 bl20 bl21 bl22 bl23 bl24 bl25 bl26 bl27
 + bl28 bl29 bl30 bl31 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13
 + blb14 blb15 blb16 blb17 blb18 blb19 blb20 blb21 blb22 blb23 blb24 blb25 blb26 blb27 blb28
-+ blb29 blb30 blb31 tavis_port
++ blb29 blb30 blb31 tavis_port_a
 
 * ROW 0
 xc0 wl0 0 bl0 blb0 vdd vdd vdd 0 tavis_cell
