@@ -25,10 +25,10 @@ set size(i3na_w) 1          ;# plate NAND: series NMOS on c2
 set size(i3nb_w) 1          ;# plate NAND: series NMOS on dl
 set size(mux_w) 1           ;# column mux, one device a bitline
 set size(mux_l) 0.15
-set size(pre_w) 0.42        ;# bitline precharge and equaliser
+set size(pre_w) 0.42        ;# bitline precharge
 set size(latch_pre_w) 0.42  ;# latch-node precharge and equaliser
 set size(pre_l) 0.15
-set bitline_equaliser 1     ;# 0 draws the bitline precharge without its equaliser
+set bitline_equaliser 0     ;# 1 draws the bitline precharge with its equaliser
 
 set out build/layout
 file mkdir $out
@@ -148,8 +148,9 @@ proc pin {name layer x y class use} {
 }
 
 # Precharge of a pair on one gate net: three fingers VDD | A | B | VDD with the equaliser
-# between A and B, or two fingers A | VDD | B without it. The outer gates of the three are
-# joined to the middle one by a poly bar over the diffusion. A and B contacts at xc -/+ 0.24.
+# between A and B, the outer gates joined to the middle one by a poly bar over the diffusion,
+# or without it two mirrored devices VDD | A and B | VDD with their gate contacts below.
+# Returns the VDD strips' centre lines, then the offset of the A and B strips from xc.
 proc precharge {name xc y w equaliser} {
     if {$equaliser} {
         set x [expr {$xc - 1.045}]
@@ -160,12 +161,14 @@ proc precharge {name xc y w equaliser} {
         foreach dx {0.37 1.33} {
             R m1 [expr {$x + $dx}] [expr {$y + 0.065}] [expr {$x + $dx + 0.39}] [expr {$y + 0.295}]
         }
-        return [list [expr {$x + 0.325}] [expr {$x + 1.765}]]
+        return [list [list [expr {$x + 0.325}] [expr {$x + 1.765}]] 0.24]
     }
-    # A | VDD | B: two fingers, both gates on the bottom contacts
-    set x [expr {$xc - 0.565}]
-    device $name sky130_fd_pr__pfet_01v8 $x $y w $w l $::size(pre_l) nf 2 topc 0 botc 1
-    return [list $xc]
+    # The kit's generator alternates the gate contacts of two fingers, so each side is its own
+    # device.
+    set fw [expr {0.58 + $::size(pre_l)}]
+    set a [fet ${name}a p [expr {$xc - 0.135 - $fw}] [expr {$y + 0.5}] $w $::size(pre_l) bot]
+    set b [fet ${name}b p [expr {$xc + 0.135}] [expr {$y + 0.5}] $w $::size(pre_l) bot]
+    return [list [list [lindex $a 0] [lindex $b 1]] [expr {$xc - [lindex $a 1]}]]
 }
 
 proc draw_slice {cell boosted port} {
@@ -214,11 +217,11 @@ proc draw_slice {cell boosted port} {
     set ypch [expr {$yp + 0.18}]
     set ypv [expr {$yp + $size(pre_w) / 2.0 + 0.5}]
     foreach column {0 1} xcol {2.3 6.9} {
-        set vdd [precharge xpre$column $xcol $yp $size(pre_w) $::bitline_equaliser]
+        lassign [precharge xpre$column $xcol $yp $size(pre_w) $::bitline_equaliser] vdd strip
         foreach x $vdd {
             R m1 [expr {$x - 0.115}] [expr {$yp + 0.5}] [expr {$x + 0.115}] -1.3
         }
-        foreach d {-0.24 0.24} {
+        foreach d [list -$strip $strip] {
             via1 [expr {$xcol + $d}] $ypv
         }
     }
@@ -287,7 +290,7 @@ proc draw_slice {cell boosted port} {
 
     # LATCH-NODE PRECHARGE
     set yl [expr {$yr2 - 2.0}]
-    set vdd [precharge xpcl $xc $yl $size(latch_pre_w) 1]
+    set vdd [lindex [precharge xpcl $xc $yl $size(latch_pre_w) 1] 0]
     foreach x $vdd {
         R m1 [expr {$x - 0.115}] [expr {$yl + 0.5}] [expr {$x + 0.115}] $yr2
     }
