@@ -30,6 +30,9 @@ set size(latch_pre_w) 0.42  ;# latch-node precharge and equaliser
 set size(pre_l) 0.15
 set bitline_equaliser 0     ;# 1 draws the bitline precharge with its equaliser
 
+set cross_offset 0.3       ;# latch-node crossing, from the slice centre
+set pch_offset -1.3        ;# PCH_N drop past the latch-node lines, from the slice centre
+
 set out build/layout
 file mkdir $out
 snap internal
@@ -260,8 +263,9 @@ proc draw_slice {cell boosted port} {
     R m1 0 [expr {$ysel0 - 0.115}] 9.2 [expr {$ysel0 + 0.115}]   ;# SEL0_N
 
     # LATCH-NODE PAIR ACROSS THE SLICE
-    # SN on the upper metal 3 line, SNB on the lower, both over the same span. Port A's true
-    # lines feed SN from the outer mux devices, port B's from the inner ones.
+    # Two metal 3 lines that change places at the slice centre, SN on the upper line in
+    # column 0 and on the lower in column 1, so that the select lines see both nodes alike.
+    # Port A's true lines feed SN from the outer mux devices, port B's from the inner ones.
     set ysn -5.6
     set ysnb -6.35
     if {$port eq "A"} {
@@ -271,17 +275,29 @@ proc draw_slice {cell boosted port} {
     }
     foreach x $drains net $nets {
         via1v $x $ymv
-        set y [expr {$net eq "SN" ? $ysn : $ysnb}]
+        set upper [expr {($net eq "SN") == ($x < $xc)}]
         vwire m2 $x $ymv $ysnb
         square m2 $x $ysnb 0.37
-        via2 $x $y
+        via2 $x [expr {$upper ? $ysn : $ysnb}]
     }
     set x1 [expr {[lindex $drains 0] - 0.185}]
     set x2 [expr {[lindex $drains 3] + 0.185}]
-    hwire m3 $ysn $x1 $x2 0.37
-    hwire m3 $ysnb $x1 $x2 0.37
+    # Crossing: SN steps down on metal 3 at xv, SNB steps up on metal 2 between xv -/+ 0.67,
+    # so that both lines pass straight under the PCH_N drop at xc
+    set xv [expr {$xc + $::cross_offset}]
+    set xlo [expr {$xv - 0.67}]
+    set xhi [expr {$xv + 0.67}]
+    hwire m3 $ysnb $x1 $xlo 0.37
+    hwire m3 $ysn $xhi $x2 0.37
+    via2 $xlo $ysnb
+    vwire m2 $xlo $ysnb $ysn
+    hwire m2 $ysn $xlo $xhi
+    via2 $xhi $ysn
+    hwire m3 $ysn $x1 [expr {$xv + 0.185}] 0.37
+    vwire m3 $xv $ysn $ysnb 0.37
+    hwire m3 $ysnb [expr {$xv - 0.185}] $x2 0.37
     via2 $xs $ysn
-    via2 $xb $ysnb
+    via2 $xb $ysn
 
     # VDD under the pair, so that the select lines above see both lines alike
     set yr2 -7.0
@@ -309,7 +325,17 @@ proc draw_slice {cell boosted port} {
         via3 $xc $y
         square m3 $xc $y 0.5
     }
-    vwire m4 $xc $ylg $ypch 0.3
+    # It steps aside to xp to pass the latch-node lines where both run straight on metal 3,
+    # since over their crossing it coupled more to SN.
+    set xp [expr {$xc + $::pch_offset}]
+    set yabove [expr {$ysn + 1.0}]
+    set ybelow [expr {$ysnb - 1.0}]
+    vwire m4 $xc $yabove $ypch 0.3
+    vwire m4 $xp $ybelow $yabove 0.3
+    vwire m4 $xc $ylg $ybelow 0.3
+    foreach y [list $yabove $ybelow] {
+        hwire m4 $y [expr {min($xc, $xp) - 0.15}] [expr {max($xc, $xp) + 0.15}] 0.3
+    }
 
     # PMOS PAIR
     # XMP1 (drain SN) left with its gate contact above, XMP2 (drain SNB) right with its gate
