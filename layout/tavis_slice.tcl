@@ -332,7 +332,7 @@ proc draw_slice {cell boosted port} {
     set ybelow [expr {$ysnb - 1.0}]
     vwire m4 $xc $yabove $ypch 0.3
     vwire m4 $xp $ybelow $yabove 0.3
-    vwire m4 $xc $ylg $ybelow 0.3
+    vwire m4 $xc $ylg $ybelow 0.38
     foreach y [list $yabove $ybelow] {
         hwire m4 $y [expr {min($xc, $xp) - 0.15}] [expr {max($xc, $xp) + 0.15}] 0.3
     }
