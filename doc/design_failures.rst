@@ -784,12 +784,26 @@ signoff/tavis_slice_plain.toml, against 8 mV allowed.
   pair, and the tail -0.007 fF and the plate 0 fF (port A, tt, extracted, ``signoff run
   signoff/tavis_slice.toml``, 2026-12-25, ending 22:45 UTC). Port B's slice gives PCH_N 0.003 fF
   (``signoff run signoff/tavis_slice_b.toml -j 2``, ending 22:47 UTC).
-- Still open: SEL0_N 0.036 fF (port A) and 0.041 fF (port B) more to SN, because SN is the metal
-  3 line nearer the select lines. The totals are 14.84 against 14.34 fF on port A's slice (3.50
-  %) and 1.66 % on port B's. Of port A's split, about 0.25 fF is the dummies' VSS strips beside
-  the SN drains of the outer A fingers; the rest lies with the mux drains on SN, which are the
-  outer ones on port A's slice. The next drawing turns the A fingers so that their drains face
-  the B drains, and crosses the SN and SNB lines once at the slice centre.
+- Fix, third drawing (routes only, with the bitline precharge now two mirrored devices a column
+  without the equaliser): SN and SNB change places once, 0.3 um right of the slice centre, SN
+  stepping down on metal 3 and SNB up on metal 2; PCH_N steps 1.3 um left to pass them where
+  both run straight. SEL0_N now couples 0.013 fF (port A) and 0.008 fF (port B) more to SNB,
+  and the totals are 15.05 against 14.76 fF on port A's slice (1.98 %) and -0.07 % on port B's
+  (latch_cap bench, tt, extracted, ``signoff run signoff/tavis_slice.toml -j 2`` ending 23:27
+  UTC and ``signoff run signoff/tavis_slice_b.toml -j 2`` ending 23:28 UTC, 2026-12-25). SNB's
+  metal 2 step over the VDD plate adds about 0.3 fF to SNB, which takes port A's split from
+  3.50 % to just inside the aim. With PCH_N straight over the crossing it coupled 0.08 fF more
+  to SN, since SN's metal 3 step lay right under it.
+- Still open: PCH_N couples 0.048 fF more to SN on port B's slice (0.015 fF on port A's); the
+  0.03 fF between the two slices lies with the mux drains, outer ones on SN in port A's slice
+  and inner ones in port B's. Each bitline against its complement as an aggressor on its own
+  latch node still differs by 0.012 to 0.066 fF. Up to 0.04 fF of that is the model's unequal
+  drain-to-source and source-to-drain capacitance of the off mux devices, which Magic names
+  drain on their right-hand strip, so one device of each mirrored pair is turned against the
+  other; the rest is wiring (BL0 to SN 0.02 to 0.025 fF above BLB0 to SNB on both slices). The
+  next drawing places each column's mux devices side by side in the same orientation, or
+  answers the model's split with the wiring.
+
 Wordline freeze slower than 40 ps
 ---------------------------------
 

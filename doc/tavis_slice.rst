@@ -18,7 +18,7 @@ seam.
 
 Every slice is 9.2 um wide, the pitch of two cells. The boosted slices are 28.075 um tall and
 the plain one 19.625 um. The LVS figure of ``signoff run`` on the three slice configurations
-(2026-12-25, runs ending 22:45 to 22:47 UTC) is 269.52 um2 for either boosted slice and
+(2026-12-25, runs ending 23:27 to 23:30 UTC) is 269.52 um2 for either boosted slice and
 188.40 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while the LEF outline
 keeps the 9.2 um pitch.
 
@@ -29,9 +29,10 @@ From the top edge down:
 
 - the bitline entry, where every line steps 1.38 um on metal 2 from its array track to its
   column's body tracks, so the two lines of a pair have the same length and shape;
-- each column's precharge and equaliser under that column, PCH_N below them;
+- each column's precharge, two mirrored devices under that column, PCH_N below them;
 - each column's two mux devices mirrored about the column centre, between SEL1_N and SEL0_N;
-- SN and SNB crossing the slice once as a pair on metal 3, over a VDD plate on metal 1;
+- SN and SNB crossing the slice as a pair on metal 3, over a VDD plate on metal 1, changing
+  places 0.3 um right of the slice centre;
 - the latch-node precharge and equaliser, a VDD rail, then the PMOS pair;
 - a VSS rail, the input pair as fingers A B B A with a dummy at each end, the VSS rail, SAE;
 - the tail switch as two fingers mirrored about the centre;
@@ -45,8 +46,11 @@ The routes of the two latch nodes are drawn as mirror images wherever the circui
 - the SNB track starts level with the SN track and runs on below the input pair's SNB line;
 - the PMOS pair's SN route (below the pair) and SNB route (above it) each run 0.33 um from a VDD
   rail, and the input pair's SN and SNB lines each 0.32 um from a VSS rail;
-- PCH_N reaches the latch-node precharge on metal 4 at the slice centre, well above the bitlines
-  and the latch-node tracks.
+- SN holds the upper metal 3 line in column 0 and the lower in column 1, and SNB the others, so
+  the select lines see both nodes alike. SN steps down on metal 3 and SNB steps up on metal 2;
+- PCH_N reaches the latch-node precharge on metal 4 at the slice centre, well above the bitlines.
+  It steps 1.3 um left to pass the latch-node lines where both run straight, since over the
+  crossing it coupled more to SN.
 
 Taps run edge to edge and every diffusion stays at least 0.315 um from the side edges. The
 VDD rails are joined through the wells and the VSS rails through the substrate inside the
@@ -56,11 +60,15 @@ Sizes
 -----
 
 Every device size is a variable at the top of ``layout/tavis_slice.tcl`` (``size(...)``), and
-the routing follows it. A resize changes that line and the matching line of the schematic;
-``bitline_equaliser`` set to 0 draws the bitline precharge without its equaliser. DRC and LVS
-were run with the sizes of the schematics in this commit, and once more in a scratch copy with
-the chain at i1n_w 1.5, i2p_w 3, i3pb_w 1, i3na_w 3, i3nb_w 3 and delay_l 0.3 um (both ported
-slices and their arrays passed; the boosted slice then measures 303.12 um2).
+the routing follows it. A resize changes that line and the matching line of the schematic.
+The bitline precharge has no equaliser (``bitline_equaliser`` 0, as the schematic); set to 1 it
+draws the three-finger precharge with the equaliser, which the schematic no longer has.
+``cross_offset`` and ``pch_offset`` place the latch-node crossing and the PCH_N drop. DRC and LVS
+were run with the sizes of the schematics in this commit. The drawing before this one, with the
+bitline equalisers and without the crossing, was also checked in a scratch copy with the chain
+at i1n_w 1.5, i2p_w 3, i3pb_w 1, i3na_w 3, i3nb_w 3 and delay_l 0.3 um (both ported slices and
+their arrays passed, and the boosted slice measured 303.12 um2). That check has not been
+repeated on this drawing.
 
 Ports
 -----
@@ -93,27 +101,39 @@ aggressor driven by 1 V AC and the victims held at AC ground. The tail and the p
 nets that a deck cannot drive, so the inner_coupling bench sums the extracted capacitors
 between them and the latch nodes. Their device capacitances are not in that sum; the input pair
 gives the tail the same gate overlap on both nodes. Figures at tt, extracted, from ``signoff run
-signoff/tavis_slice.toml`` (ending 22:45 UTC) and ``signoff run signoff/tavis_slice_b.toml -j 2``
-(ending 22:47 UTC), 2026-12-25, as SN less SNB and each pair's true line less its complement, in fF:
+signoff/tavis_slice.toml -j 2`` (ending 23:27 UTC) and ``signoff run signoff/tavis_slice_b.toml
+-j 2`` (ending 23:28 UTC), 2026-12-25, as SN less SNB and each pair's true line less its
+complement, in fF:
 
 ============ ========== ============ ============ ========== ============ ============
 Aggressor    A: SN-SNB  A: BL0-BLB0  A: BL1-BLB1  B: SN-SNB  B: BL0-BLB0  B: BL1-BLB1
 ============ ========== ============ ============ ========== ============ ============
-PCH_N        -0.018     -0.014       -0.014       0.003      0.010        0.010
-SAE          0.010      0            0            0.010      0            0
-SEL0_N       0.036      0.0002       0            0.041      0.0002       0.0004
-SEL1_N       0.016      -0.0005      -0.0002      0.016      0.002        0.002
-tail         -0.007                               -0.007
+PCH_N        0.015      -0.011       -0.011       0.048      0.015        0.012
+SAE          0.011      0            0            0.011      0            0
+SEL0_N       -0.013     0.0002       0            -0.008     0.0002       0.0004
+SEL1_N       -0.005     -0.0006      -0.0002      -0.005     0.002        0.002
+tail         0.016                                0.016
 plate        0                                    0
 ============ ========== ============ ============ ========== ============ ============
 
-PCH_N couples 0.272 fF to SN and 0.290 fF to SNB on port A's slice (0.244 and 0.472 before the
-routes were moved). Each bitline couples mostly to its own latch node through its mux device.
-On port A's slice BL0 gives SN 0.261 fF against BLB0 to SNB 0.240 fF, and BL1 gives SN 0.252 fF
-against BLB1 to SNB 0.206 fF. On port B's slice the same figures are 0.225 against 0.198 fF
-and 0.253 against 0.209 fF.
+Each bitline couples mostly to its own latch node through its mux device, and the table below
+sets each true line's coupling to SN against its complement's to SNB, in fF:
 
-The latch nodes hold 14.84 fF (SN) and 14.34 fF (SNB) on port A's slice, 3.50 % apart, and
-14.70 and 14.46 fF on port B's, 1.66 % apart, against the 2 % aim of latch_node_match. SEL0_N
-on both slices, the bitline-to-latch-node pairs and port A's totals are still outside the aims;
+========== ================= ================= ================= =================
+Slice      BL0 to SN         BLB0 to SNB       BL1 to SN         BLB1 to SNB
+========== ================= ================= ================= =================
+Port A     0.220             0.240             0.203             0.214
+Port B     0.264             0.198             0.245             0.258
+========== ================= ================= ================= =================
+
+Up to 0.04 fF of these splits is not in the wiring. Magic names the right-hand strip of
+every mux device its drain, so one device of each mirrored pair has its bitline as drain and
+the other its latch node, and the model's drain-to-source and source-to-drain capacitances of an
+off device differ (0.017 against 0.024 fF, from the same deck with the wiring capacitors taken
+out). The wiring alone gives 0.02 to 0.025 fF more from BL0 to SN than from BLB0 to SNB, and
+0.012 to 0.014 fF less from BL1 to SN than from BLB1 to SNB, on both slices.
+
+The latch nodes hold 15.05 fF (SN) and 14.76 fF (SNB) on port A's slice, 1.98 % apart, and
+14.98 and 15.00 fF on port B's, -0.07 % apart, against the 2 % aim of latch_node_match. PCH_N on
+port B's slice and the bitline-to-latch-node pairs on both are still outside the 0.02 fF aim;
 see "Latch nodes unequal on the redrawn slice" in the design failures.
