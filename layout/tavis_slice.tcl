@@ -25,10 +25,13 @@ set size(i3na_w) 1          ;# plate NAND: series NMOS on c2
 set size(i3nb_w) 1          ;# plate NAND: series NMOS on dl
 set size(mux_w) 1           ;# column mux, one device a bitline
 set size(mux_l) 0.15
-set size(pre_w) 0.42        ;# bitline precharge and equaliser
+set size(pre_w) 0.42        ;# bitline precharge
 set size(latch_pre_w) 0.42  ;# latch-node precharge and equaliser
 set size(pre_l) 0.15
-set bitline_equaliser 1     ;# 0 draws the bitline precharge without its equaliser
+set bitline_equaliser 0     ;# 1 draws the bitline precharge with its equaliser
+
+set cross_offset 0.3       ;# latch-node crossing, from the slice centre
+set pch_offset -1.3        ;# PCH_N drop past the latch-node lines, from the slice centre
 
 set out build/layout
 file mkdir $out
@@ -148,8 +151,9 @@ proc pin {name layer x y class use} {
 }
 
 # Precharge of a pair on one gate net: three fingers VDD | A | B | VDD with the equaliser
-# between A and B, or two fingers A | VDD | B without it. The outer gates of the three are
-# joined to the middle one by a poly bar over the diffusion. A and B contacts at xc -/+ 0.24.
+# between A and B, the outer gates joined to the middle one by a poly bar over the diffusion,
+# or without it two mirrored devices VDD | A and B | VDD with their gate contacts below.
+# Returns the VDD strips' centre lines, then the offset of the A and B strips from xc.
 proc precharge {name xc y w equaliser} {
     if {$equaliser} {
         set x [expr {$xc - 1.045}]
@@ -160,12 +164,14 @@ proc precharge {name xc y w equaliser} {
         foreach dx {0.37 1.33} {
             R m1 [expr {$x + $dx}] [expr {$y + 0.065}] [expr {$x + $dx + 0.39}] [expr {$y + 0.295}]
         }
-        return [list [expr {$x + 0.325}] [expr {$x + 1.765}]]
+        return [list [list [expr {$x + 0.325}] [expr {$x + 1.765}]] 0.24]
     }
-    # A | VDD | B: two fingers, both gates on the bottom contacts
-    set x [expr {$xc - 0.565}]
-    device $name sky130_fd_pr__pfet_01v8 $x $y w $w l $::size(pre_l) nf 2 topc 0 botc 1
-    return [list $xc]
+    # The kit's generator alternates the gate contacts of two fingers, so each side is its own
+    # device.
+    set fw [expr {0.58 + $::size(pre_l)}]
+    set a [fet ${name}a p [expr {$xc - 0.135 - $fw}] [expr {$y + 0.5}] $w $::size(pre_l) bot]
+    set b [fet ${name}b p [expr {$xc + 0.135}] [expr {$y + 0.5}] $w $::size(pre_l) bot]
+    return [list [list [lindex $a 0] [lindex $b 1]] [expr {$xc - [lindex $a 1]}]]
 }
 
 proc draw_slice {cell boosted port} {
@@ -214,11 +220,11 @@ proc draw_slice {cell boosted port} {
     set ypch [expr {$yp + 0.18}]
     set ypv [expr {$yp + $size(pre_w) / 2.0 + 0.5}]
     foreach column {0 1} xcol {2.3 6.9} {
-        set vdd [precharge xpre$column $xcol $yp $size(pre_w) $::bitline_equaliser]
+        lassign [precharge xpre$column $xcol $yp $size(pre_w) $::bitline_equaliser] vdd strip
         foreach x $vdd {
             R m1 [expr {$x - 0.115}] [expr {$yp + 0.5}] [expr {$x + 0.115}] -1.3
         }
-        foreach d {-0.24 0.24} {
+        foreach d [list -$strip $strip] {
             via1 [expr {$xcol + $d}] $ypv
         }
     }
@@ -257,8 +263,9 @@ proc draw_slice {cell boosted port} {
     R m1 0 [expr {$ysel0 - 0.115}] 9.2 [expr {$ysel0 + 0.115}]   ;# SEL0_N
 
     # LATCH-NODE PAIR ACROSS THE SLICE
-    # SN on the upper metal 3 line, SNB on the lower, both over the same span. Port A's true
-    # lines feed SN from the outer mux devices, port B's from the inner ones.
+    # Two metal 3 lines that change places at the slice centre, SN on the upper line in
+    # column 0 and on the lower in column 1, so that the select lines see both nodes alike.
+    # Port A's true lines feed SN from the outer mux devices, port B's from the inner ones.
     set ysn -5.6
     set ysnb -6.35
     if {$port eq "A"} {
@@ -268,17 +275,29 @@ proc draw_slice {cell boosted port} {
     }
     foreach x $drains net $nets {
         via1v $x $ymv
-        set y [expr {$net eq "SN" ? $ysn : $ysnb}]
+        set upper [expr {($net eq "SN") == ($x < $xc)}]
         vwire m2 $x $ymv $ysnb
         square m2 $x $ysnb 0.37
-        via2 $x $y
+        via2 $x [expr {$upper ? $ysn : $ysnb}]
     }
     set x1 [expr {[lindex $drains 0] - 0.185}]
     set x2 [expr {[lindex $drains 3] + 0.185}]
-    hwire m3 $ysn $x1 $x2 0.37
-    hwire m3 $ysnb $x1 $x2 0.37
+    # Crossing: SN steps down on metal 3 at xv, SNB steps up on metal 2 between xv -/+ 0.67,
+    # so that both lines pass straight under the PCH_N drop at xc
+    set xv [expr {$xc + $::cross_offset}]
+    set xlo [expr {$xv - 0.67}]
+    set xhi [expr {$xv + 0.67}]
+    hwire m3 $ysnb $x1 $xlo 0.37
+    hwire m3 $ysn $xhi $x2 0.37
+    via2 $xlo $ysnb
+    vwire m2 $xlo $ysnb $ysn
+    hwire m2 $ysn $xlo $xhi
+    via2 $xhi $ysn
+    hwire m3 $ysn $x1 [expr {$xv + 0.185}] 0.37
+    vwire m3 $xv $ysn $ysnb 0.37
+    hwire m3 $ysnb [expr {$xv - 0.185}] $x2 0.37
     via2 $xs $ysn
-    via2 $xb $ysnb
+    via2 $xb $ysn
 
     # VDD under the pair, so that the select lines above see both lines alike
     set yr2 -7.0
@@ -287,7 +306,7 @@ proc draw_slice {cell boosted port} {
 
     # LATCH-NODE PRECHARGE
     set yl [expr {$yr2 - 2.0}]
-    set vdd [precharge xpcl $xc $yl $size(latch_pre_w) 1]
+    set vdd [lindex [precharge xpcl $xc $yl $size(latch_pre_w) 1] 0]
     foreach x $vdd {
         R m1 [expr {$x - 0.115}] [expr {$yl + 0.5}] [expr {$x + 0.115}] $yr2
     }
@@ -306,7 +325,17 @@ proc draw_slice {cell boosted port} {
         via3 $xc $y
         square m3 $xc $y 0.5
     }
-    vwire m4 $xc $ylg $ypch 0.3
+    # It steps aside to xp to pass the latch-node lines where both run straight on metal 3,
+    # since over their crossing it coupled more to SN.
+    set xp [expr {$xc + $::pch_offset}]
+    set yabove [expr {$ysn + 1.0}]
+    set ybelow [expr {$ysnb - 1.0}]
+    vwire m4 $xc $yabove $ypch 0.3
+    vwire m4 $xp $ybelow $yabove 0.3
+    vwire m4 $xc $ylg $ybelow 0.38
+    foreach y [list $yabove $ybelow] {
+        hwire m4 $y [expr {min($xc, $xp) - 0.15}] [expr {max($xc, $xp) + 0.15}] 0.3
+    }
 
     # PMOS PAIR
     # XMP1 (drain SN) left with its gate contact above, XMP2 (drain SNB) right with its gate
