@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep energy column crossings compare datasheet_plots logic flow budgets clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep boost_sweep energy column crossings compare datasheet_plots logic flow budgets clean
 
 all: ctrl
 
@@ -82,6 +82,12 @@ model_tail_fit:
 # and the amplifier's energy at tt; 14 ngspice runs, three at a time, under build/tail_sweep.
 tail_sweep:
 	$(PYTHON) scripts/tail_sweep.py
+
+# Second of two reads with the one-shot plate drive: plate strength, pulse width, tail switch
+# and capacitor against speed-up at 40 and 80 mV (ss_cold), tail minimum at 1.98 V and energy
+# per sense at tt; about 50 ngspice runs, two at a time, under build/boost_sweep.
+boost_sweep:
+	$(PYTHON) scripts/boost_sweep.py
 
 # CROSSINGS
 # The shortest benches at the crossings of the specification's ranges outside the corner set:

@@ -8,7 +8,8 @@ vsup vdd 0 {vdd}
 
 * CONTROL DRIVERS
 * The mux opens for the split and closes 0.2 ns before SAE rises, so the latch decides on its
-* own nodes with the split frozen, as in a read through the timer.
+* own nodes with the split frozen, as in a read through the timer. Only the slice's own
+* precharge drives the bitlines.
 vpch pch_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
 vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2n 0 2.1n {vdd})
 vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
@@ -17,11 +18,13 @@ xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 
 * BITLINE SPLIT
-* split is v(bl0) - v(blb0) once settled. The lower line falls by |split| and the other stays at VDD, as in a read.
-vbl bl_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-(abs(split)-split)/2})
-vblb blb_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-(abs(split)+split)/2})
-rbl bl_src bl0 2k
-rblb blb_src blb0 2k
+* The bitlines float from precharge release on, as in a read, so the PCH_N, SEL_N and SAE edges
+* couple into each line of the pair as they do in the macro. A cell-like current pulse then
+* draws the charge of the split from the lower line: split is the nominal v(bl0) - v(blb0),
+* taken on 20 fF of line and latch node, and the split that the pulse really leaves is measured.
+.param charge_per_volt=20f
+ibl bl0 0 pwl(0 0 0.6n 0 0.7n {(abs(split)-split)/2*charge_per_volt/0.5n} 1.1n {(abs(split)-split)/2*charge_per_volt/0.5n} 1.2n 0)
+iblb blb0 0 pwl(0 0 0.6n 0 0.7n {(abs(split)+split)/2*charge_per_volt/0.5n} 1.1n {(abs(split)+split)/2*charge_per_volt/0.5n} 1.2n 0)
 
 * BITLINE LOADS
 cbl0 bl0 0 10f
@@ -51,11 +54,13 @@ csnb snb 0 0.75f
 
 .control
 set num_threads=1
-save v(vdd) v(sn) v(snb)
+save v(vdd) v(sn) v(snb) v(bl0) v(blb0)
 
 * BRACKET
 * The offset is the split at which the latch flips: below it SN falls, above it SNB falls.
-* Both ends must resolve fully and in opposite directions, or no figure is printed.
+* Both ends must resolve fully and in opposite directions, or no figure is printed. Each run
+* also measures the split that the pulse made on the floating bitlines, from just before the
+* pulse to just before the mux closes.
 set low = -0.05
 set high = 0.05
 set ends = ( $low $high )
@@ -68,6 +73,9 @@ foreach end $ends
     echo "offset: transient stopped early at split $end"
     quit 1
   end
+  meas tran pair_before find v(bl0,blb0) at=0.55n
+  meas tran pair_after find v(bl0,blb0) at=1.95n
+  let made = pair_after - pair_before
   let decision = v(sn)[last] - v(snb)[last]
   if abs(decision) < 0.5 * v(vdd)[last]
     echo "offset: latch unresolved at split $end"
@@ -78,11 +86,13 @@ foreach end $ends
       echo "offset: search not bracketed, SNB falls at split $end"
       quit 1
     end
+    set made_low = "$&made"
   else
     if decision < 0
       echo "offset: search not bracketed, SN falls at split $end"
       quit 1
     end
+    set made_high = "$&made"
   end
   destroy all
 end
@@ -100,15 +110,24 @@ repeat 9
     echo "offset: transient stopped early at split $middle"
     quit 1
   end
+  meas tran pair_before find v(bl0,blb0) at=0.55n
+  meas tran pair_after find v(bl0,blb0) at=1.95n
+  let made = pair_after - pair_before
   let decision = v(sn)[last] - v(snb)[last]
   if decision < 0
     set low = $middle
+    set made_low = "$&made"
   else
     set high = $middle
+    set made_high = "$&made"
   end
   destroy all
 end
 
-let offset = 500 * ($low + $high)
+* The pulse's split is linear in its charge, so the offset is the made split between the two
+* last bracket ends.
+let nominal = 500 * ($low + $high)
+let offset = 500 * ($made_low + $made_high)
+echo "offset: nominal split $&nominal mV, made on the bitlines $&offset mV"
 echo "offset_mv = $&offset"
 .endc
