@@ -7,12 +7,14 @@
 vsup vdd 0 {vdd}
 
 * CONTROL DRIVERS
-* The mux opens for the split and closes 0.2 ns before SAE rises, so the latch decides on its
+* The sense follows 5 ns of precharge, the low phase at 100 MHz, from a tail that the last read
+* left empty, so the tail has charged through the input pair as in the macro. The mux opens
+* for the split and closes 0.2 ns before SAE rises, so the latch decides on its
 * own nodes with the split frozen, as in a read through the timer. Only the slice's own
 * precharge drives the bitlines.
-vpch pch_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
-vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2n 0 2.1n {vdd})
-vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
+vpch pch_in 0 pwl(0 0 5.2n 0 5.3n {vdd})
+vsel sel_in 0 pwl(0 {vdd} 5.4n {vdd} 5.5n 0 7n 0 7.1n {vdd})
+vsae sae_in 0 pwl(0 0 7.2n 0 7.3n {vdd})
 xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2
 xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
@@ -23,8 +25,8 @@ xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 * draws the charge of the split from the lower line: split is the nominal v(bl0) - v(blb0),
 * taken on 20 fF of line and latch node, and the split that the pulse really leaves is measured.
 .param charge_per_volt=20f
-ibl bl0 0 pwl(0 0 0.6n 0 0.7n {(abs(split)-split)/2*charge_per_volt/0.5n} 1.1n {(abs(split)-split)/2*charge_per_volt/0.5n} 1.2n 0)
-iblb blb0 0 pwl(0 0 0.6n 0 0.7n {(abs(split)+split)/2*charge_per_volt/0.5n} 1.1n {(abs(split)+split)/2*charge_per_volt/0.5n} 1.2n 0)
+ibl bl0 0 pwl(0 0 5.6n 0 5.7n {(abs(split)-split)/2*charge_per_volt/0.5n} 6.1n {(abs(split)-split)/2*charge_per_volt/0.5n} 6.2n 0)
+iblb blb0 0 pwl(0 0 5.6n 0 5.7n {(abs(split)+split)/2*charge_per_volt/0.5n} 6.1n {(abs(split)+split)/2*charge_per_volt/0.5n} 6.2n 0)
 
 * BITLINE LOADS
 cbl0 bl0 0 10f
@@ -50,7 +52,7 @@ csn sn 0 0.75f
 csnb snb 0 0.75f
 
 .ic v(sn)={vdd} v(snb)={vdd} v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xdut.xsa.tail)=0
-.tran 5p 4.3n
+.tran 5p 9.3n
 
 .control
 set num_threads=1
@@ -69,13 +71,15 @@ foreach end $ends
   reset
   run
   let last = length(time) - 1
-  if time[last] < 4.29e-9
+  if time[last] < 9.29e-9
     echo "offset: transient stopped early at split $end"
     quit 1
   end
-  meas tran pair_before find v(bl0,blb0) at=0.55n
-  meas tran pair_after find v(bl0,blb0) at=1.95n
-  let made = pair_after - pair_before
+  meas tran bl_before find v(bl0) at=5.55n
+  meas tran blb_before find v(blb0) at=5.55n
+  meas tran bl_after find v(bl0) at=6.95n
+  meas tran blb_after find v(blb0) at=6.95n
+  let made = bl_after - blb_after - bl_before + blb_before
   let decision = v(sn)[last] - v(snb)[last]
   if abs(decision) < 0.5 * v(vdd)[last]
     echo "offset: latch unresolved at split $end"
@@ -106,13 +110,15 @@ repeat 9
   reset
   run
   let last = length(time) - 1
-  if time[last] < 4.29e-9
+  if time[last] < 9.29e-9
     echo "offset: transient stopped early at split $middle"
     quit 1
   end
-  meas tran pair_before find v(bl0,blb0) at=0.55n
-  meas tran pair_after find v(bl0,blb0) at=1.95n
-  let made = pair_after - pair_before
+  meas tran bl_before find v(bl0) at=5.55n
+  meas tran blb_before find v(blb0) at=5.55n
+  meas tran bl_after find v(bl0) at=6.95n
+  meas tran blb_after find v(blb0) at=6.95n
+  let made = bl_after - blb_after - bl_before + blb_before
   let decision = v(sn)[last] - v(snb)[last]
   if decision < 0
     set low = $middle

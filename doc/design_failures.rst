@@ -41,6 +41,14 @@ tt, 1.8 V, and the plate sagged about 0.4 V while the tail was pulled down.
   a floating tail.
 - Fix: a 1.5 um PMOS in the last stage. The tail before the second SAE is now 1.59 V at tt,
   1.8 V and 1.72 V at ss_cold, 1.98 V.
+- Rerun with the one-shot plate drive of the third cut, whose plate is restored while SAE is
+  still high. In the same two-cycle tail bench the tail stands before the second SAE at
+  1.062 V against 1.052 V for the plain latch at tt, 1.8 V, 1.151 against 1.140 V at ss,
+  -40 C, 1.98 V, and 1.188 against 1.140 V at ff, -40 C, 1.98 V with high MIM capacitance
+  (tail testbench as ``scripts/boost_sweep.py --only design --benches tail`` builds it,
+  2026-12-25 22:45 UTC, schematic). In the react bench at ss_cold, 1.62 V the boosted tail
+  stands lower than the plain one before the second SAE, 0.883 against 0.941 V
+  (``signoff sim signoff/tavis.toml react --corner ss_cold --schematic``, 2026-12-25 22:47 UTC).
 
 Tail dip does not scale with the capacitor
 ------------------------------------------
@@ -192,6 +200,10 @@ slower (react testbench, ``signoff sim signoff/tavis.toml react --corner ss_cold
   and 60 ps (tail testbench as the tail sweep builds it, run by hand on 2026-12-25,
   schematic). The edge is therefore slightly before the tail settles rather than after it,
   and the boost still gives 30.8 % on the extracted slices (CI run, react bench).
+- Superseded: the one-shot plate drive of the third cut replaced this chain, and its
+  second-sense sweep (``make boost_sweep``, 2026-12-25 22:22 UTC, schematic, doc/tail_sweep.rst)
+  gives 17.3 % at 40 mV and 15.2 % at 80 mV at ss_cold.
+
 
 A sharp plate edge costs more than it gives
 -------------------------------------------
@@ -257,6 +269,12 @@ the schematic, 2026-12-25). The specification's 20 % is met, the 30 % design aim
   both slices extracted. Between the two runs the SAE route and its dummy stub were redrawn
   and the plain reference became a drawn slice of its own; we did not isolate which change
   gave the difference.
+- Superseded: the 30.8 % came from a single sense from an empty tail (see "Boost speed-up
+  measured from an empty tail"). The third cut's react bench measures the second of two reads
+  with both slices on one SAE net and gives 11.3 % for the target chain and 17.3 % for the
+  resized one on the schematic (``signoff sim signoff/tavis.toml react --corner ss_cold
+  --schematic``, 2026-12-25 22:12 and 22:47 UTC).
+
 
 Output latch energy and SAE load
 --------------------------------
@@ -758,3 +776,64 @@ CPU time, 157.6 min against the 150 min allowed.
   1.73 to 2.17 % at tt and from 4.20 to 3.97 % at sf_cold (doc/model.rst). The next clean-clone
   run (commit f124f0a) took 137.1 min of CPU, and a rerun at 78c2116 took 141.6 min.
 
+Plate drive of the target netlist too slow
+------------------------------------------
+
+The one-shot chain as first sized (minimum first stage, a 0.84 um second-stage PMOS, 1 um
+series NMOS) put the plate's fall through half supply 257 ps after SAE at ss_cold, 1.62 V,
+behind the tail's fall below 0.1 V at 77 ps and close to the 281 ps in which the plain latch
+resolves 40 mV (a copy of the react deck with the plate saved). The boosted slice gained 11.3 %
+at 40 mV and 5.5 % at 80 mV (``signoff sim signoff/tavis.toml react --corner ss_cold
+--schematic``, 2026-12-25 22:12 UTC, second of two reads, one SAE net).
+
+- Cause: the minimum first stage discharges c1 into the second stage and the delay branch,
+  and the 0.84 um PMOS lifts c2 into 2.5 um of gate, so the two stages take most of the reaction.
+- Fix: XI1N 1.5 um, XI2P 3 um and the series NMOS at 3 um. The plate now falls 131 ps after SAE
+  and the speed-up is 17.3 % at 40 mV and 15.2 % at 80 mV (same command, 22:47 UTC).
+
+Plate not restored before SAE falls
+-----------------------------------
+
+With the 0.42 um restore PMOS of the target netlist the plate rose through half supply only
+1.1 ns after SAE at ss_cold, 1.62 V, and stood below 90 % of VDD when SAE fell, so the react
+bench stopped with "plate not restored before SAE falls" (react decks of the boost sweep
+script, 2026-12-25 22:16 UTC, schematic).
+
+- Cause: the restore PMOS alone lifts the plate, about 16 fF at high MIM capacitance, while
+  the capacitor's far side is held by the tail switch, and a 0.42 um device does that slowly
+  at ss_cold.
+- Fix: a 1 um restore PMOS and a 0.3 um delay branch. The plate is back above half supply
+  631 ps after SAE and above 90 % of VDD before SAE falls. The react bench keeps the check.
+
+Offset on floating bitlines from an empty tail
+----------------------------------------------
+
+The first offset deck with floating bitlines released precharge 0.2 ns after time zero with
+the tail set to 0 V. In 40 seeded runs at tt the search could not bracket several samples
+(the latch still flipped one way at +50 mV), and others settled at +15 to +34 mV
+(``signoff sim signoff/tavis.toml offset --corner tt --schematic``, 2026-12-25 22:31 UTC).
+Without mismatch the deck gave -0.11 mV.
+
+- Cause: the tail charged through the input pair after release, and the mismatched pair drew
+  unequal charge from the floating latch nodes and bitlines, 17 mV in one sample before SAE.
+  A read in the macro starts after 5 ns of precharge, in which the tail has charged already.
+- Fix: the deck holds precharge for 5 ns from the empty tail that a read leaves, then releases
+  it. Over 40 seeds the sigma is 6.33 mV and the mean -0.28 mV, over 200 seeds 6.85 mV and
+  0.08 mV (``signoff sim signoff/tavis.toml offset --samples 40`` and ``--samples 200``,
+  ``--schematic --corner tt``, 2026-12-25 22:33 and 22:35 UTC).
+
+Boost energy over its budget
+----------------------------
+
+This one is open. At tt, 1.8 V the boosted slice takes 247.0 fJ a sense against 78.0 fJ for
+the plain slice, second of two reads at 80 mV (compare deck of ``make boost_sweep``,
+2026-12-25 22:22 UTC, schematic), against about 28 fJ a slice for the boost in the read energy
+budget. The chain's supply carries 134 fJ of it, 61 fJ of which charge the plate, and the latch
+supply 26 fJ more than in the plain latch (metered copy of the same deck, 22:30 UTC).
+
+- Cause: the plate and chain swing the full supply every sense, and a chain fast enough to
+  put the plate edge near the tail's settling spends 73 fJ on its own gates, drains and
+  crowbar current.
+  The smallest capacitor of the sweep (1.5 x 1.5 um) still takes 218.5 fJ.
+- What remains: at 16 slices the boost adds about 2.7 pJ a read in this form. A lower bound
+  for the plate alone is C VDD squared, 44 fJ a slice at the nominal 13.5 fF.

@@ -200,8 +200,265 @@ What the sweep shows
   2.5 x 2 um, against 31.6 % and 95.1 fJ at 3 x 2 um. The plate charge replaces charge that the
   tail switch would otherwise take from the latch nodes, so the total hardly moves. We chose
   3 x 2 um, the smallest of these that gave 30 %.
+- This single-sense choice is superseded by the second-sense sweep of the one-shot plate
+  drive below (``make boost_sweep``, 2026-12-25 22:22 UTC, schematic).
 - A quarter tail switch gives a deeper dip but a smaller speed-up against its own plain latch
   (34.5 against 36.4 %). The 1.68 um switch was kept.
 - The planted four-times capacitor fault types the capacitor's length for the total in the
   amplifier and the drawing script. Its area is the sweep's 4 x, so the sweep's -0.104 V
   stands for it on the schematic; the README gives its extracted figure.
+
+Second-sense sweep of the one-shot plate drive
+----------------------------------------------
+
+The third cut drives the plate with a one-shot. SAE goes through two inverters (c1, c2) to a
+NAND2 whose other input, dl, is c1 through two long-channel inverters. The plate falls when c2
+rises, after the tail switch has emptied the tail, and is pulled up again by the restore PMOS
+when dl falls, while SAE is still high. The tail switch therefore still holds the tail when the
+plate rises, and the plate no longer pumps the floating tail in precharge. The PMOS pair of the
+latch is 1 x 0.15 um and the tail switch 3 um in both the boosted and the plain latch.
+
+``make boost_sweep`` runs ``scripts/boost_sweep.py``. It writes a copy of the amplifier for
+each point under ``build/boost_sweep``, builds each deck from the kit's corner files as the
+sign-off decks are built, and runs ngspice two at a time, 50 runs in all:
+
+- the react testbench at ss_cold (ss, -40 C, 1.62 V, high R and C). Both slices hang on one
+  SAE net with the port's other 14 slices and 16 output-latch SAE gates, and the second of two
+  reads is measured at a 40 mV and an 80 mV split. The plain latch takes the point's tail
+  switch. The tail minimum at 1.62 V is taken from the second sense at 40 mV.
+- the tail testbench at ss, -40 C, 1.98 V and at ff, -40 C, 1.98 V, both with high R and C
+  (high MIM capacitance).
+- the compare deck at tt, 1.8 V, 27 C with an 80 mV split, for the energy per sense of each
+  slice over the second cycle (VDD pin and SAE pin) and the tail minimum at tt.
+
+The column mux was at 1 um in these runs. Every figure below is from the schematic.
+
+Results
+~~~~~~~
+
+Run of 2026-12-25 22:22 UTC, ``make boost_sweep``, schematic. All 50 runs finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Change from the design
+     - C at ss_cold (fF)
+     - Boosted / plain, 40 mV (ps)
+     - Speed-up, 40 mV (%)
+     - Boosted / plain, 80 mV (ps)
+     - Speed-up, 80 mV (%)
+     - Speed-up, 80 mV, per fF (%)
+     - Tail before SAE, boosted / plain (V)
+     - tail_min ss_cold 1.62 V (V)
+     - tail_min ss -40 C 1.98 V (V)
+     - tail_min ff -40 C 1.98 V MIM high (V)
+     - tail_min tt (V)
+     - Energy per sense at tt, boosted / plain (fJ)
+   * - design
+     - as designed
+     - 16.2
+     - 231.9 / 280.6
+     - 17.3
+     - 171.0 / 201.7
+     - 15.2
+     - 0.94
+     - 0.883 / 0.941
+     - -0.111
+     - -0.116
+     - -0.121
+     - -0.102
+     - 247.0 / 78.0
+   * - switch_2
+     - XMT w=2
+     - 16.2
+     - 238.7 / 283.5
+     - 15.8
+     - 171.5 / 205.1
+     - 16.4
+     - 1.01
+     - 0.880 / 0.940
+     - -0.140
+     - -0.153
+     - -0.152
+     - -0.128
+     - 238.9 / 70.4
+   * - switch_4
+     - XMT w=4
+     - 16.2
+     - 229.8 / 278.7
+     - 17.5
+     - 173.7 / 200.0
+     - 13.2
+     - 0.81
+     - 0.882 / 0.937
+     - -0.092
+     - -0.099
+     - -0.098
+     - -0.084
+     - 254.9 / 85.1
+   * - cap_1.5x1.5
+     - XC1 w=1.5 l=1.5
+     - 6.8
+     - 257.5 / 280.4
+     - 8.2
+     - 184.3 / 201.7
+     - 8.6
+     - 1.27
+     - 0.906 / 0.941
+     - -0.078
+     - -0.074
+     - -0.076
+     - -0.082
+     - 218.5 / 78.0
+   * - cap_2x1.5
+     - XC1 w=2 l=1.5
+     - 8.7
+     - 251.6 / 280.4
+     - 10.3
+     - 180.5 / 201.7
+     - 10.5
+     - 1.20
+     - 0.900 / 0.941
+     - -0.089
+     - -0.088
+     - -0.091
+     - -0.082
+     - 224.6 / 78.0
+   * - cap_3x1.5
+     - XC1 l=1.5
+     - 12.6
+     - 240.9 / 280.6
+     - 14.1
+     - 174.8 / 201.7
+     - 13.4
+     - 1.06
+     - 0.890 / 0.941
+     - -0.101
+     - -0.106
+     - -0.111
+     - -0.092
+     - 236.3 / 78.0
+   * - cap_3x3
+     - XC1 l=3
+     - 23.5
+     - 216.9 / 280.7
+     - 22.7
+     - 166.1 / 201.7
+     - 17.7
+     - 0.75
+     - 0.870 / 0.941
+     - -0.122
+     - -0.128
+     - -0.133
+     - -0.115
+     - 267.9 / 78.0
+   * - plate_half
+     - XI3PA w=0.75, XI3PB w=0.5, XI3NA w=1.5, XI3NB w=1.5
+     - 16.2
+     - 234.9 / 280.4
+     - 16.2
+     - 173.4 / 201.7
+     - 14.1
+     - 0.87
+     - 0.883 / 0.941
+     - -0.063
+     - -0.053
+     - -0.060
+     - -0.081
+     - 211.1 / 78.0
+   * - plate_double
+     - XI3PA w=3, XI3PB w=2, XI3NA w=6, XI3NB w=6
+     - 16.2
+     - 226.1 / 280.7
+     - 19.5
+     - 173.7 / 201.6
+     - 13.9
+     - 0.85
+     - 0.882 / 0.941
+     - -0.145
+     - -0.166
+     - -0.178
+     - -0.148
+     - 315.2 / 78.0
+   * - pulse_0.15
+     - XD1P l=0.15, XD1N l=0.15, XD2P l=0.15, XD2N l=0.15
+     - 16.2
+     - 234.0 / 280.5
+     - 16.6
+     - 170.8 / 201.8
+     - 15.3
+     - 0.94
+     - 0.883 / 0.941
+     - -0.112
+     - -0.116
+     - -0.116
+     - -0.103
+     - 236.9 / 78.0
+   * - pulse_0.5
+     - XD1P l=0.5, XD1N l=0.5, XD2P l=0.5, XD2N l=0.5
+     - 16.2
+     - 229.9 / 280.7
+     - 18.1
+     - 171.7 / 201.7
+     - 14.9
+     - 0.92
+     - 0.883 / 0.941
+     - -0.110
+     - -0.116
+     - -0.118
+     - -0.105
+     - 254.7 / 78.0
+   * - chain_minimum
+     - XI1N w=0.42, XI2P w=0.84, XI3PB w=0.42, XI3NA w=1, XI3NB w=1
+     - 16.2
+     - 246.9 / 281.2
+     - 12.2
+     - 188.3 / 199.7
+     - 5.7
+     - 0.35
+     - 0.881 / 0.937
+     - -0.029
+     - -0.058
+     - -0.079
+     - -0.080
+     - 188.9 / 78.0
+
+The design point has a 3 x 2 um capacitor, a 3 um tail switch, XI1N 1.5 um, XI2P 3 um, delay
+inverters of 0.42 x 0.3 um, a 1.5 um hold PMOS, a 1 um restore PMOS and two 3 um series NMOS.
+In the second sense at 40 mV its plate falls through half supply 131 ps after SAE and is back
+above it 631 ps after SAE. Q of the output latch moves by at most 0.06 mV in the second sense,
+so the restore while SAE is high does not disturb it.
+
+What the second-sense sweep shows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The chain's speed decides most of the boost. The chain of the target netlist
+  (chain_minimum) puts the plate edge 243 ps after SAE, when the plain latch has nearly
+  resolved, and gives 5.7 % at 80 mV. With XI1N at 1.5 um, XI2P at 3 um and 3 um series NMOS
+  the edge comes at 131 ps and the speed-up at 80 mV is 15.2 %.
+- Speed-up per fF at the macro's split (80 mV) falls steadily as the capacitor grows, from
+  1.27 %/fF at 1.5 x 1.5 um to 0.75 %/fF at 3 x 3 um, because the chain's energy and delay do
+  not shrink with it. Per fJ of added sense energy the order reverses: 0.061 %/fJ at
+  1.5 x 1.5 um, 0.090 at 3 x 2 um and 0.093 at 3 x 3 um. We keep 3 x 2 um, the largest
+  speed-up per fF among the capacitors on that plateau, and the outline that the drawn slice
+  already holds. The 3 x 3 um capacitor would give 22.7 % at 40 mV (the stretch row asks 20 %)
+  for 21 fJ more a sense.
+- A stronger plate stage (plate_double) deepens the dip to -0.178 V but is not faster at
+  80 mV, and costs 68 fJ more. A weaker one (plate_half) loses one point.
+- The pulse width hardly matters once it outlasts the reaction. A 0.15 um delay branch ends
+  the pulse 476 ps after SAE and gives 15.3 % at 80 mV, and 0.5 um gives 14.9 %.
+- A 2 um tail switch gives 16.4 % at 80 mV against its own slower plain latch, but the boosted
+  latch is no faster (171.5 against 171.0 ps), and its dip reaches -0.153 V. A 4 um switch
+  gives 13.2 %.
+- Every tail minimum stays above -0.35 V. The deepest is -0.178 V (plate_double, ff, -40 C,
+  1.98 V, high MIM capacitance). The design point reaches -0.121 V there and -0.102 V at tt,
+  shallower than the -0.20 V aim at tt, and the deeper dips of the sweep brought no more
+  speed-up at 80 mV.
+- The boost costs far more energy than the 28 fJ a slice of the read energy budget. At tt the
+  boosted slice takes 247.0 fJ a sense against 78.0 fJ for the plain slice. A metered copy of
+  the design point's compare deck (same amplifier, run by hand at 22:30 UTC, schematic) puts
+  134 fJ on the chain's supply, of which 61 fJ charge the plate, and 26 fJ more on the latch
+  supply than the plain latch takes. With the chain of the target netlist the boosted slice
+  still takes 111 fJ more than the plain one, so the chain is most of the boost's energy at
+  every capacitor size of the sweep.

@@ -24,6 +24,7 @@ TAILS = (
     ("ff_cold_1v98_mim_high", "ff", "high", -40, 1.98),
 )
 ENERGY = ("tt", "tt", "typical", 27, 1.8)
+PUMP = ("tt_1v8", "tt", "typical", 27, 1.8)
 
 # SWEEP POINTS
 # Each point names the devices that it changes from the design amplifier, with w and l in um.
@@ -163,6 +164,10 @@ def jobs_for(point, folder, kinds, plain_tail):
             jobs.append((f"tail_{condition[0]}", folder, deck("tail", folder, condition)))
             if plain_tail:
                 jobs.append((f"tail_plain_{condition[0]}", folder, deck("tail", folder, condition, plain=True)))
+        if plain_tail:
+            for plain in (False, True):
+                name = f"tail_{'plain_' if plain else ''}{PUMP[0]}"
+                jobs.append((name, folder, deck("tail", folder, PUMP, plain=plain)))
     if "energy" in kinds:
         jobs.append(("compare_tt", folder, deck("compare", folder, ENERGY)))
     return jobs
