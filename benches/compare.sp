@@ -144,12 +144,17 @@ foreach sense 1 2
     let settle_$side = 1e12 * (crossed - at)
   end
 
-  * The falling tail drags the plate down through the capacitor before the chain switches, so
-  * the plate edge is its last fall through half supply while SAE is high.
+  * The one-shot restores the plate while SAE is still high, so the plate edge is its first
+  * fall through half supply after SAE.
   let plate = v(xdut.xsa.boost)
-  let high = (plate gt half) * (time gt at_sae_boost) * (time lt from + 3.9n)
-  let before = vecmax(index * high)
-  let plate_at = time[before] + (half - plate[before]) * (time[before + 1] - time[before]) / (plate[before + 1] - plate[before])
+  let low = (plate lt half) * (time gt at_sae_boost) * (time lt from + 3.9n)
+  let first = vecmin(index + 2 * length(time) * (1 - low))
+  if first < 1 or first > last
+    echo "compare: plate does not fall in sense $sense"
+    quit 1
+  end
+  let before = first - 1
+  let plate_at = time[before] + (half - plate[before]) * (time[first] - time[before]) / (plate[first] - plate[before])
   let plate_edge = 1e12 * (plate_at - at_sae_boost)
 
   let react_boost = 1e12 * (at_split_boost - at_sae_boost)

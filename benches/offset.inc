@@ -60,9 +60,7 @@ save v(vdd) v(sn) v(snb) v(bl0) v(blb0)
 
 * BRACKET
 * The offset is the split at which the latch flips: below it SN falls, above it SNB falls.
-* Both ends must resolve fully and in opposite directions, or no figure is printed. Each run
-* also measures the split that the pulse made on the floating bitlines, from just before the
-* pulse to just before the mux closes.
+* Both ends must resolve fully and in opposite directions, or no figure is printed.
 set low = -0.05
 set high = 0.05
 set ends = ( $low $high )
@@ -75,11 +73,9 @@ foreach end $ends
     echo "offset: transient stopped early at split $end"
     quit 1
   end
-  meas tran bl_before find v(bl0) at=5.55n
-  meas tran blb_before find v(blb0) at=5.55n
-  meas tran bl_after find v(bl0) at=6.95n
-  meas tran blb_after find v(blb0) at=6.95n
-  let made = bl_after - blb_after - bl_before + blb_before
+  meas tran line_true find v(bl0) at=6.95n
+  meas tran line_complement find v(blb0) at=6.95n
+  let pair = line_true - line_complement
   let decision = v(sn)[last] - v(snb)[last]
   if abs(decision) < 0.5 * v(vdd)[last]
     echo "offset: latch unresolved at split $end"
@@ -90,16 +86,23 @@ foreach end $ends
       echo "offset: search not bracketed, SNB falls at split $end"
       quit 1
     end
-    set made_low = "$&made"
+    set pair_low = "$&pair"
   else
     if decision < 0
       echo "offset: search not bracketed, SN falls at split $end"
       quit 1
     end
-    set made_high = "$&made"
+    set pair_high = "$&pair"
   end
   destroy all
 end
+
+* PULSE GAIN
+* The split that the pulse makes on the floating pair is linear in its charge, so the two
+* bracket ends give the pulse's share of the split before SAE. The coupling of the control
+* edges and the tail's pull on the pair stay out of it, so they count as offset.
+let gain = ($pair_high - $pair_low) / ($high - $low)
+set gain = "$&gain"
 
 * BISECTION
 * Nine halvings leave a 0.2 mV interval.
@@ -114,26 +117,17 @@ repeat 9
     echo "offset: transient stopped early at split $middle"
     quit 1
   end
-  meas tran bl_before find v(bl0) at=5.55n
-  meas tran blb_before find v(blb0) at=5.55n
-  meas tran bl_after find v(bl0) at=6.95n
-  meas tran blb_after find v(blb0) at=6.95n
-  let made = bl_after - blb_after - bl_before + blb_before
   let decision = v(sn)[last] - v(snb)[last]
   if decision < 0
     set low = $middle
-    set made_low = "$&made"
   else
     set high = $middle
-    set made_high = "$&made"
   end
   destroy all
 end
 
-* The pulse's split is linear in its charge, so the offset is the made split between the two
-* last bracket ends.
 let nominal = 500 * ($low + $high)
-let offset = 500 * ($made_low + $made_high)
-echo "offset: nominal split $&nominal mV, made on the bitlines $&offset mV"
+let offset = $gain * nominal
+echo "offset: nominal split $&nominal mV, pulse gain $&gain, split made by the pulse $&offset mV"
 echo "offset_mv = $&offset"
 .endc

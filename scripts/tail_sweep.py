@@ -78,7 +78,7 @@ def switch_width(text):
 def plain_copy(amplifier):
     """The react bench's plain latch: the amplifier's devices less the capacitor and chain."""
     devices = [line.split("$")[0].rstrip() for line in amplifier.splitlines()
-               if line.startswith("X") and not line.startswith(("XC1", "XI"))]
+               if line.startswith("X") and not line.startswith(("XC1", "XI", "XD"))]
     return devices
 
 
@@ -98,7 +98,7 @@ def metered(amplifier):
             continue
         name = words[0]
         body = line.split("$")[0].split()
-        if name.startswith("XI"):
+        if name.startswith(("XI", "XD")):
             body = ["vdd_chain" if word == "VDD" else word for word in body]
         elif name != "XC1":
             body = ["vdd_latch" if word == "VDD" else word for word in body]
