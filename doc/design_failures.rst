@@ -818,9 +818,19 @@ Without mismatch the deck gave -0.11 mV.
   unequal charge from the floating latch nodes and bitlines, 17 mV in one sample before SAE.
   A read in the macro starts after 5 ns of precharge, in which the tail has charged already.
 - Fix: the deck holds precharge for 5 ns from the empty tail that a read leaves, then releases
-  it. Over 40 seeds the sigma is 6.33 mV and the mean -0.28 mV, over 200 seeds 6.85 mV and
-  0.08 mV (``signoff sim signoff/tavis.toml offset --samples 40`` and ``--samples 200``,
-  ``--schematic --corner tt``, 2026-12-25 22:33 and 22:35 UTC).
+  it. The offset is the pulse's own share of the split at the flip, scaled from the split that
+  the two bracket ends leave on the pair (0.83 mV per nominal mV at tt), so the drift that the
+  tail's pull and the control edges put on the floating pair counts as offset.
+- What remains: over 40 seeds the sigma is 7.32 mV and the mean -0.43 mV, over 200 seeds
+  8.01 mV and 0.10 mV (``signoff sim signoff/tavis.toml offset --samples 40`` and
+  ``--samples 200``, ``--schematic --corner tt``, 2026-12-25 22:51 and 22:53 UTC). The
+  200-seed sigma lies just above the 8 mV that the specification sets for 40 samples, against
+  7.02 mV over 200 seeds with the bitlines driven stiffly (design review, third round, checks
+  after the round). An earlier form of the deck that measured the split change on the pair, drift
+  included, gave 6.33 and 6.85 mV (22:33 and 22:35 UTC), which hid that drift. The plain slice
+  gives 6.61 mV (mean -0.44 mV) over 40 seeds on the same deck (``signoff sim signoff/tavis_slice_plain.toml
+  offset_plain --samples 40 --schematic --corner tt``, 23:04 UTC). The tail still
+  charges through the mismatched input pair for the 2 ns between release and SAE.
 
 Boost energy over its budget
 ----------------------------

@@ -462,3 +462,30 @@ What the second-sense sweep shows
   supply than the plain latch takes. With the chain of the target netlist the boosted slice
   still takes 111 fJ more than the plain one, so the chain is most of the boost's energy at
   every capacitor size of the sweep.
+
+The tail testbench through sign-off at every corner at both supplies
+(``signoff sim signoff/tavis.toml tail --schematic``, 2026-12-25 23:03 UTC, schematic, the
+other 15 slices on SAE) gives these tail minima for the design point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_min at 1.62 V (V)
+     - tail_min at 1.98 V (V)
+   * - tt
+     - -0.103
+     - -0.113
+   * - ss_cold
+     - -0.109
+     - -0.116
+   * - ff_hot
+     - -0.095
+     - -0.109
+   * - sf_cold
+     - -0.111
+     - -0.124
+   * - fs_hot
+     - -0.091
+     - -0.099
+
