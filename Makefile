@@ -85,7 +85,7 @@ tail_sweep:
 
 # Second of two reads with the one-shot plate drive: plate strength, pulse width, tail switch
 # and capacitor against speed-up at 40 and 80 mV (ss_cold), tail minimum at 1.98 V and energy
-# per sense at tt; about 50 ngspice runs, two at a time, under build/boost_sweep.
+# per sense at tt; 54 ngspice runs, two at a time, under build/boost_sweep.
 boost_sweep:
 	$(PYTHON) scripts/boost_sweep.py
 
