@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep boost_sweep energy column crossings compare datasheet_plots logic flow budgets clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep boost_sweep boost_lean energy column crossings compare datasheet_plots logic flow budgets clean
 
 all: ctrl
 
@@ -88,6 +88,11 @@ tail_sweep:
 # per sense at tt; 54 ngspice runs, two at a time, under build/boost_sweep.
 boost_sweep:
 	$(PYTHON) scripts/boost_sweep.py
+
+# The PMOS pair candidates with the design chain, and the chain and capacitor scaled down for
+# the least added energy per sense; 48 ngspice runs, two at a time, under build/boost_lean.
+boost_lean:
+	$(PYTHON) scripts/boost_sweep.py --set lean --out build/boost_lean
 
 # CROSSINGS
 # The shortest benches at the crossings of the specification's ranges outside the corner set:

@@ -847,3 +847,19 @@ supply 26 fJ more than in the plain latch (metered copy of the same deck, 22:30 
   The smallest capacitor of the sweep (1.5 x 1.5 um) still takes 218.5 fJ.
 - What remains: at 16 slices the boost adds about 2.7 pJ a read in this form. A lower bound
   for the plate alone is C VDD squared, 44 fJ a slice at the nominal 13.5 fF.
+
+Offset margin not found in the PMOS pair
+----------------------------------------
+
+Over 200 seeds at tt on the schematic the floating-bitline offset deck gives 8.01 mV with the
+1/0.15 PMOS pair, against a design aim of about 7.3 mV that leaves room for extraction under
+the 8 mV limit. Longer pairs were tried in both amplifiers, with the same seeds: 1/0.3 gives
+8.28 mV and 0.42/0.3, the second cut's pair, 8.41 mV (``signoff sim signoff/tavis.toml offset
+--samples 200 --schematic --corner tt -j 2``, 2026-12-25 23:12 and 23:22 UTC).
+
+- Cause: the PMOS pair is not the main source. A longer or narrower pair regenerates more
+  slowly, so the input pair's mismatch and its unequal pull on the floating latch nodes while
+  the tail charges act for longer before the PMOS pair takes over.
+- What remains: open. The 1/0.15 pair stays, as it gives the least sigma of the three. The
+  margin has to come from the NMOS input pair (its area or its fingers) or from the time that
+  the tail charges through it on the floating pair, which lies outside the PMOS candidates.

@@ -28,7 +28,14 @@ PUMP = ("tt_1v8", "tt", "typical", 27, 1.8)
 
 # SWEEP POINTS
 # Each point names the devices that it changes from the design amplifier, with w and l in um.
-# The tail switch changes in the plain latch too, so the boost is judged against its own latch.
+# The tail switch and the PMOS pair change in the plain latch too, so the boost is judged
+# against its own latch.
+SHARED = ("XMT", "XMP1", "XMP2")
+CHAIN_HALF = {"XI1N": {"w": 0.75}, "XI2P": {"w": 1.5}, "XI3PA": {"w": 0.75}, "XI3PB": {"w": 0.5},
+              "XI3NA": {"w": 1.5}, "XI3NB": {"w": 1.5}}
+CHAIN_THIRD = {"XI1N": {"w": 0.5}, "XI2P": {"w": 1}, "XI3PA": {"w": 0.5}, "XI3PB": {"w": 0.42},
+               "XI3NA": {"w": 1}, "XI3NB": {"w": 1}}
+SHORT_PULSE = {name: {"l": 0.15} for name in ("XD1P", "XD1N", "XD2P", "XD2N")}
 POINTS = (
     ("design", {}),
     ("switch_2", {"XMT": {"w": 2}}),
@@ -43,6 +50,23 @@ POINTS = (
     ("pulse_0.5", {name: {"l": 0.5} for name in ("XD1P", "XD1N", "XD2P", "XD2N")}),
     ("chain_minimum", {"XI1N": {"w": 0.42}, "XI2P": {"w": 0.84}, "XI3PB": {"w": 0.42},
                        "XI3NA": {"w": 1}, "XI3NB": {"w": 1}}),
+)
+
+# PMOS PAIRS AND LEAN BOOSTS
+# Run with --set lean: the pair candidates with the design chain, and the chain and capacitor
+# scaled down together for the least added energy.
+LEAN = (
+    ("design", {}),
+    ("pair_1x0.3", {"XMP1": {"l": 0.3}, "XMP2": {"l": 0.3}}),
+    ("pair_0.84x0.3", {"XMP1": {"w": 0.84, "l": 0.3}, "XMP2": {"w": 0.84, "l": 0.3}}),
+    ("pair_0.42x0.3", {"XMP1": {"w": 0.42, "l": 0.3}, "XMP2": {"w": 0.42, "l": 0.3}}),
+    ("chain_half", CHAIN_HALF),
+    ("chain_half_pulse", {**CHAIN_HALF, **SHORT_PULSE}),
+    ("chain_half_cap_3x1.5", {**CHAIN_HALF, "XC1": {"l": 1.5}}),
+    ("chain_half_cap_2x1.5", {**CHAIN_HALF, "XC1": {"w": 2, "l": 1.5}}),
+    ("chain_third", CHAIN_THIRD),
+    ("chain_third_pulse", {**CHAIN_THIRD, **SHORT_PULSE}),
+    ("chain_third_cap_3x1.5", {**CHAIN_THIRD, "XC1": {"l": 1.5}}),
 )
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -219,6 +243,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "boost_sweep"))
     parser.add_argument("--only", nargs="*", help="point names to run, all by default")
     parser.add_argument("--benches", default="react,tail,energy")
+    parser.add_argument("--set", choices=("sizing", "lean"), default="sizing", help="the point list")
     parser.add_argument("--point", nargs=2, action="append", default=[], metavar=("NAME", "JSON"),
                         help="an extra point, its changes as JSON")
     arguments = parser.parse_args()
@@ -227,7 +252,8 @@ def main():
     kinds = arguments.benches.split(",")
     design = (SPICE / "tavis_sa.spice").read_text()
     plain = (SPICE / "tavis_sa_plain.spice").read_text()
-    points = [point for point in POINTS if not arguments.only or point[0] in arguments.only]
+    listed = LEAN if arguments.set == "lean" else POINTS
+    points = [point for point in listed if not arguments.only or point[0] in arguments.only]
     points += [(name, json.loads(changes)) for name, changes in arguments.point]
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -236,7 +262,7 @@ def main():
         folder = out / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "tavis_sa.spice").write_text(variant(design, changes))
-        (folder / "tavis_sa_plain.spice").write_text(variant(plain, {key: size for key, size in changes.items() if key == "XMT"}))
+        (folder / "tavis_sa_plain.spice").write_text(variant(plain, {key: size for key, size in changes.items() if key in SHARED}))
         jobs += jobs_for(name, folder, kinds, plain_tail=(name == "design"))
 
     results, failures = {}, []

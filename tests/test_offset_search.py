@@ -13,6 +13,7 @@ SKEWED_LATCH = CASES / "tavis_sa_gate_skew.spice"
 SKEWED_MUX = CASES / "tavis_colmux_bitline_skew.spice"
 
 FIGURE = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
+NOMINAL = re.compile(r"^offset: nominal split (\S+) mV, pulse gain (\S+),", re.MULTILINE)
 
 
 # DECK ASSEMBLY
@@ -60,6 +61,12 @@ def offset_of(result):
     return float(found[0])
 
 
+def nominal_and_gain_of(result):
+    found = NOMINAL.findall(result.stdout)
+    assert len(found) == 1, (result.stdout + result.stderr)[-3000:]
+    return float(found[0][0]), float(found[0][1])
+
+
 # CASE COPIES
 def devices(path, renamed=None):
     """Instance lines without comments, skew sources or the skewed net names."""
@@ -67,7 +74,7 @@ def devices(path, renamed=None):
     found = []
     for line in path.read_text().splitlines():
         line = line.split("$")[0].strip()
-        if not line or line.startswith("*") or line.lower().startswith("vskew"):
+        if not line or line.startswith("*") or line.lower().startswith(("vskew", "iskew")):
             continue
         words = [renamed.get(word, word) for word in line.split()]
         found.append(" ".join(words))
@@ -79,14 +86,20 @@ def test_skewed_latch_is_the_design_latch():
 
 
 def test_skewed_mux_is_the_design_mux():
-    assert devices(SKEWED_MUX, {"skewed_bl0": "BL0"}) == devices(SPICE / "tavis_colmux.spice")
+    assert devices(SKEWED_MUX) == devices(SPICE / "tavis_colmux.spice")
 
 
 # SEARCH
 def test_bitline_skew_is_found_with_its_sign(tmp_path):
-    # BL0 must sit 15 mV below BLB0 to cancel a 15 mV raise of what its pass device sees.
+    # The case draws the charge of a 15 mV split from BL0 with the bench's own pulse shape, so
+    # only an equal pulse on BLB0 cancels it: a nominal split of +15 mV. The printed offset is
+    # that split times the pulse gain that the bench measures, which lies below one.
     result = run_search(tmp_path, mux=SKEWED_MUX, params=[("bitline_skew", "15m")])
-    assert offset_of(result) == pytest.approx(-15.0, abs=1.0)
+    offset = offset_of(result)
+    nominal, gain = nominal_and_gain_of(result)
+    assert nominal == pytest.approx(15.0, abs=0.5)
+    assert 0.3 < gain <= 1.0
+    assert offset == pytest.approx(gain * 15.0, abs=0.5)
 
 
 def test_input_pair_skew_is_found_with_its_sign(tmp_path):

@@ -12,8 +12,9 @@ def devices(path, name):
 def test_plain_latch_is_the_amplifier_without_its_capacitor_and_chain():
     design = devices("spice/tavis_sa.spice", "tavis_sa")
     plain = devices("spice/tavis_sa_plain.spice", "tavis_sa_plain")
-    boost = [device for device in design if device[0] == "XC1" or device[0].startswith("XI")]
-    assert [device[0] for device in boost] == ["XC1", "XI1P", "XI1N", "XI2P", "XI2N", "XI3P", "XI3N"]
+    boost = [device for device in design if device[0] == "XC1" or device[0][:3] in ("XI1", "XI2", "XI3", "XD1", "XD2")]
+    assert [device[0] for device in boost] == ["XC1", "XI1P", "XI1N", "XI2P", "XI2N", "XD1P", "XD1N", "XD2P", "XD2N",
+                                               "XI3PA", "XI3PB", "XI3NA", "XI3NB"]
     assert plain == [device for device in design if device not in boost]
 
 

@@ -31,11 +31,12 @@ vsnp snp 0 pwl(0 1.8 1n 1.8 1.1n 1.76 2.48n 1.76 2.68n 0.04 2.69n 0 4.3n 0 4.5n 
 
 * TAILS AND PLATE
 * The boosted tail is below 0.1 V 90 ps after SAE in the first sense and 136 ps in the second,
-* the plain tail 44 ps after its own SAE. The plate dips through half supply as the tail falls
-* and crosses it for good 250 and 200 ps after SAE.
+* the plain tail 44 ps after its own SAE. The falling tail drags the plate to 1.2 V, above half
+* supply, then the one-shot takes it through half supply 250 and 200 ps after SAE and restores it
+* while SAE is still high.
 .subckt fake_sa_boost ground
 vtail tail ground pwl(0 1 2.3n 1 2.4n 0 2.5n -0.08 2.7n 0 10n 0 10.5n 1.1 11.3n 1.1 11.45n 0 11.55n -0.05 11.7n 0)
-vplate boost ground pwl(0 1.8 2.3n 1.8 2.36n 0.5 2.42n 1.2 2.5n 1.2 2.6n 0.6 2.7n 0 4.2n 0 4.5n 1.8 11.3n 1.8 11.45n 1.2 11.5n 0.9 11.55n 0.6 11.7n 0 13.2n 0 13.5n 1.8)
+vplate boost ground pwl(0 1.8 2.3n 1.8 2.36n 1.2 2.42n 1.8 2.5n 1.8 2.6n 0 3.2n 0 3.3n 1.8 11.3n 1.8 11.36n 1.2 11.42n 1.8 11.45n 1.8 11.55n 0 12.2n 0 12.3n 1.8)
 .ends fake_sa_boost
 .subckt fake_sa_plain ground
 vtail tail ground pwl(0 0.9 2.28n 0.9 2.33n 0 10n 0 10.5n 0.9 11.28n 0.9 11.33n 0)
