@@ -847,6 +847,11 @@ supply 26 fJ more than in the plain latch (metered copy of the same deck, 22:30 
   The smallest capacitor of the sweep (1.5 x 1.5 um) still takes 218.5 fJ.
 - What remains: at 16 slices the boost adds about 2.7 pJ a read in this form. A lower bound
   for the plate alone is C VDD squared, 44 fJ a slice at the nominal 13.5 fF.
+- Update: the lean boost (0.4 of the chain widths, 0.15 um delay branch, same 3 x 2 um
+  capacitor) takes 165.0 fJ a sense against 78.0 fJ, 87 fJ added, and keeps 10.4 % at 80 mV
+  at ss_cold (``make boost_lean`` and the extra points of doc/tail_sweep.rst, "PMOS pair and a
+  lean boost", 2026-12-25 23:32 and 23:38 UTC, schematic). The 0.15 um delay branch alone
+  saved 20 fJ against 0.3 um. The boost is still about three times its budget.
 
 Offset margin not found in the PMOS pair
 ----------------------------------------

@@ -429,6 +429,7 @@ inverters of 0.42 x 0.3 um, a 1.5 um hold PMOS, a 1 um restore PMOS and two 3 um
 In the second sense at 40 mV its plate falls through half supply 131 ps after SAE and is back
 above it 631 ps after SAE. Q of the output latch moves by at most 0.06 mV in the second sense,
 so the restore while SAE is high does not disturb it.
+The lean boost of the next section replaced this chain.
 
 What the second-sense sweep shows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -489,3 +490,208 @@ other 15 slices on SAE) gives these tail minima for the design point:
      - -0.091
      - -0.099
 
+
+PMOS pair and a lean boost
+--------------------------
+
+Two things were left open by the second-sense sweep. The offset sigma over 200 seeds was
+8.01 mV with the 1 x 0.15 um PMOS pair, and the boost added 169 fJ a sense a slice at tt,
+against about 28 fJ in the read energy budget. We first tried longer PMOS pairs for offset
+margin, then scaled the chain and the capacitor down for the least added energy that keeps
+10 % at 80 mV, the macro's least latch-node split.
+
+``make boost_lean`` runs the same script with ``--set lean`` under ``build/boost_lean``, with
+the benches of the second-sense sweep (48 runs, 2026-12-25 23:32 UTC, schematic, column mux at
+1 um). A PMOS pair point changes the pair in both latches. Three more points came from
+``scripts/boost_sweep.py --set lean --only none --out build/boost_lean2 --point NAME JSON``
+(12 runs, 23:38 UTC, schematic). The offsets are from ``signoff sim signoff/tavis.toml offset
+--samples 200 --schematic --corner tt -j 2`` with the design chain of the second-sense sweep
+(23:12 UTC for 1 x 0.3 um, 23:22 UTC for 0.42 x 0.3 um, 22:53 UTC for 1 x 0.15 um). The
+means were taken from the offset_mv lines of the sample logs.
+
+PMOS pair
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS pair (um)
+     - offset sigma / mean, 200 seeds (mV)
+     - boosted / plain at 40 mV (ps)
+     - speed-up 40 mV (%)
+     - boosted / plain at 80 mV (ps)
+     - speed-up 80 mV (%)
+   * - 1 x 0.15
+     - 8.01 / 0.10
+     - 231.9 / 280.6
+     - 17.3
+     - 171.0 / 201.7
+     - 15.2
+   * - 1 x 0.3
+     - 8.28 / 0.04
+     - 281.7 / 346.0
+     - 18.6
+     - 183.3 / 226.8
+     - 19.1
+   * - 0.84 x 0.3
+     - not run
+     - 282.4 / 350.9
+     - 19.5
+     - 181.8 / 226.9
+     - 19.9
+   * - 0.42 x 0.3
+     - 8.41 / 0.01
+     - 278.1 / 359.1
+     - 22.6
+     - 177.0 / 225.6
+     - 21.5
+
+A longer pair gives more offset, not less, with the same seeds. It regenerates more slowly, so
+the input pair's mismatch acts for longer, and it makes both latches slower even where the
+boost's share grows. We keep 1 x 0.15 um, which is the fastest pair and has the least sigma of
+the three. The 0.84 x 0.3 um pair was not run over 200 seeds, as the other two bracket it. The
+offset margin has to come from elsewhere (doc/design_failures.rst, "Offset margin not found in
+the PMOS pair").
+
+Lean boost
+~~~~~~~~~~
+
+The chain points scale XI1N, XI2P, XI3PA, XI3PB, XI3NA and XI3NB together from the
+second-sense design (1.5, 3, 1.5, 1, 3 and 3 um). Half is 0.75, 1.5, 0.75, 0.5, 1.5 and
+1.5 um, 0.4 is 0.6, 1.2, 0.6, 0.42, 1.2 and 1.2 um, and a third is 0.5, 1, 0.5, 0.42, 1 and
+1 um. A short pulse sets the delay branch to 0.15 um channels. Energy is per sense at tt,
+second read, 80 mV. The speed-ups are at ss_cold, second of two reads, one SAE net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - C (fF, high)
+     - energy boosted / plain (fJ)
+     - added (fJ)
+     - speed-up 40 / 80 mV (%)
+     - 80 mV per added fJ (%)
+     - tail_min ss 1.98 V (V)
+   * - second-sense design
+     - 16.2
+     - 247.0 / 78.0
+     - 169.0
+     - 17.3 / 15.2
+     - 0.090
+     - -0.116
+   * - chain half
+     - 16.2
+     - 198.3 / 78.0
+     - 120.3
+     - 17.2 / 11.0
+     - 0.091
+     - -0.058
+   * - chain half, short pulse
+     - 16.2
+     - 177.8 / 78.0
+     - 99.8
+     - 16.0 / 12.0
+     - 0.120
+     - -0.055
+   * - chain half, short pulse, XI3PB 0.42 um
+     - 16.2
+     - 177.3 / 78.0
+     - 99.3
+     - 16.0 / 12.0
+     - 0.121
+     - -0.055
+   * - chain half, short pulse, 3 x 1.5 um
+     - 12.6
+     - 171.8 / 78.0
+     - 93.8
+     - 13.8 / 10.7
+     - 0.114
+     - -0.054
+   * - chain 0.4, short pulse (chosen)
+     - 16.2
+     - 165.0 / 78.0
+     - 87.0
+     - 14.5 / 10.4
+     - 0.120
+     - -0.057
+   * - chain third, short pulse
+     - 16.2
+     - 156.8 / 78.0
+     - 78.8
+     - 13.3 / 9.1
+     - 0.115
+     - -0.060
+   * - chain half, 3 x 1.5 um
+     - 12.6
+     - 188.3 / 78.0
+     - 110.3
+     - 14.8 / 9.8
+     - 0.089
+     - -0.054
+   * - chain half, 2 x 1.5 um
+     - 8.7
+     - 177.3 / 78.0
+     - 99.3
+     - 11.6 / 8.3
+     - 0.084
+     - -0.056
+   * - chain third
+     - 16.2
+     - 180.4 / 78.0
+     - 102.4
+     - 14.2 / 8.3
+     - 0.081
+     - -0.056
+   * - chain third, 3 x 1.5 um
+     - 12.6
+     - 171.4 / 78.0
+     - 93.4
+     - 12.5 / 6.9
+     - 0.074
+     - -0.057
+
+- The 0.3 um delay branch cost about 20 fJ a sense more than a 0.15 um one. Its channels carry
+  twice the gate area, and its slow edge leaves both devices of the next stage on for longer
+  (we did not meter the two parts). With 0.15 um channels the pulse still outlasts the
+  reaction (plate low from 151 to 441 ps after SAE at ss_cold against a 240 ps reaction at
+  40 mV), and the speed-up at 80 mV rises.
+- Shrinking the capacitor saves less than shrinking the chain, and loses speed-up faster.
+- The least added energy that keeps 10 % at 80 mV is the 0.4 chain with the short pulse and
+  the 3 x 2 um capacitor, 87.0 fJ added a sense. It is below 120 fJ but still three times the
+  28 fJ of the budget, so the boost costs about 1.4 pJ a read at 16 slices. The 10.4 % leaves
+  little margin at ss_cold.
+
+The chosen amplifier was then run on its own. The react bench gives 14.5 % at 40 mV and
+10.4 % at 80 mV at ss_cold (240.1 against 280.9 ps and 179.3 against 200.1 ps), and 5.6 % and
+6.7 % at tt (``signoff sim signoff/tavis.toml react --corner ss_cold --schematic`` and
+``--corner tt``, 2026-12-25 23:40 UTC, schematic). Before the second SAE the tail stands at
+0.881 V boosted against 0.937 V plain at ss_cold and 1.128 against 1.196 V at tt. Q of the
+output latch moves by at most 0.09 mV. The offset sigma over 40 seeds is 7.35 mV, mean
+-0.41 mV (``signoff sim signoff/tavis.toml offset --samples 40 --schematic --corner tt -j 2``,
+23:42 UTC). The tail testbench at every corner (``signoff sim signoff/tavis.toml tail
+--schematic -j 2``, 23:41 UTC) gives these minima:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail_min at 1.62 V (V)
+     - tail_min at 1.98 V (V)
+   * - tt
+     - -0.054
+     - -0.078
+   * - ss_cold
+     - -0.050
+     - -0.057
+   * - ff_hot
+     - -0.056
+     - -0.072
+   * - sf_cold
+     - -0.057
+     - -0.075
+   * - fs_hot
+     - -0.050
+     - -0.072
+
+The dip is now well short of the -0.20 V aim at tt. A deeper dip came only with the stronger
+chains, which cost the energy that this point saves.

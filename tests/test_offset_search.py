@@ -104,8 +104,7 @@ def test_bitline_skew_is_found_with_its_sign(tmp_path):
 
 def test_input_pair_skew_is_found_with_its_sign(tmp_path):
     # The SN-side fingers pull harder, so BL0 must start higher. The mux is off before SAE, so the
-    # latch nodes hold the whole bitline split and the skew reads close to its own size (14.0 mV
-    # at tt on the schematic).
+    # latch nodes hold the whole bitline split and the skew reads close to its own size.
     result = run_search(tmp_path, latch=SKEWED_LATCH, params=[("gate_skew", "15m")])
     offset = offset_of(result)
     assert 12.0 < offset < 15.5

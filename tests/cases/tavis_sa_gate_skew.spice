@@ -23,7 +23,7 @@ XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XI1N c1 SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6 um: plate edge 151 ps after SAE at ss_cold, 10.4 % at 80 mV for 87 fJ added a sense at tt
 XI2P c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 1.2 um, scaled with XI1N; the chain at 1.5 um gives 12.0 % for 100 fJ added, at 1 um 9.1 % for 79 fJ
 XI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, c2 falls only after SAE
-XD1P d1 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum length: plate low from 151 to 441 ps after SAE at ss_cold, past the 240 ps reaction at 40 mV; 0.3 um cost 20 fJ more a sense in crowbar
+XD1P d1 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum length: plate low from 151 to 441 ps after SAE at ss_cold, past the 240 ps reaction at 40 mV; 0.3 um cost 20 fJ more a sense
 XD1N d1 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XD1P
 XD2P dl d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XD1P
 XD2N dl d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XD1P
