@@ -868,3 +868,5 @@ the 8 mV limit. Longer pairs were tried in both amplifiers, with the same seeds:
 - What remains: open. The 1/0.15 pair stays, as it gives the least sigma of the three. The
   margin has to come from the NMOS input pair (its area or its fingers) or from the time that
   the tail charges through it on the floating pair, which lies outside the PMOS candidates.
+  With the lean boost the sigma is 7.35 mV over 40 seeds and 8.05 mV over 200 (same command,
+  23:42 and 23:45 UTC).

@@ -667,8 +667,9 @@ The chosen amplifier was then run on its own. The react bench gives 14.5 % at 40
 ``--corner tt``, 2026-12-25 23:40 UTC, schematic). Before the second SAE the tail stands at
 0.881 V boosted against 0.937 V plain at ss_cold and 1.128 against 1.196 V at tt. Q of the
 output latch moves by at most 0.09 mV. The offset sigma over 40 seeds is 7.35 mV, mean
--0.41 mV (``signoff sim signoff/tavis.toml offset --samples 40 --schematic --corner tt -j 2``,
-23:42 UTC). The tail testbench at every corner (``signoff sim signoff/tavis.toml tail
+-0.41 mV, and over 200 seeds 8.05 mV, mean 0.12 mV (``signoff sim signoff/tavis.toml offset
+--samples 40`` and ``--samples 200``, ``--schematic --corner tt -j 2``, 23:42 and 23:45 UTC),
+so the 200-seed margin is still missing. The tail testbench at every corner (``signoff sim signoff/tavis.toml tail
 --schematic -j 2``, 23:41 UTC) gives these minima:
 
 .. list-table::
