@@ -7,21 +7,26 @@
 vsup vdd 0 {vdd}
 
 * CONTROL DRIVERS
-* The mux opens for the split and closes 0.2 ns before SAE rises, so the latch decides on its
-* own nodes with the split frozen, as in a read through the timer.
-vpch pch_in 0 pwl(0 0 0.2n 0 0.3n {vdd})
-vsel sel_in 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 2n 0 2.1n {vdd})
-vsae sae_in 0 pwl(0 0 2.2n 0 2.3n {vdd})
+* The sense follows 5 ns of precharge, the low phase at 100 MHz, from a tail that the last read
+* left empty, so the tail has charged through the input pair as in the macro. The mux opens
+* for the split and closes 0.2 ns before SAE rises, so the latch decides on its
+* own nodes with the split frozen, as in a read through the timer. Only the slice's own
+* precharge drives the bitlines.
+vpch pch_in 0 pwl(0 0 5.2n 0 5.3n {vdd})
+vsel sel_in 0 pwl(0 {vdd} 5.4n {vdd} 5.5n 0 7n 0 7.1n {vdd})
+vsae sae_in 0 pwl(0 0 7.2n 0 7.3n {vdd})
 xbpch pch_in 0 0 vdd vdd pch_n sky130_fd_sc_hd__buf_2
 xbsel sel_in 0 0 vdd vdd sel0_n sky130_fd_sc_hd__buf_2
 xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 
 * BITLINE SPLIT
-* split is v(bl0) - v(blb0) once settled. The lower line falls by |split| and the other stays at VDD, as in a read.
-vbl bl_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-(abs(split)-split)/2})
-vblb blb_src 0 pwl(0 {vdd} 0.6n {vdd} 1.2n {vdd-(abs(split)+split)/2})
-rbl bl_src bl0 2k
-rblb blb_src blb0 2k
+* The bitlines float from precharge release on, as in a read, so the PCH_N, SEL_N and SAE edges
+* couple into each line of the pair as they do in the macro. A cell-like current pulse then
+* draws the charge of the split from the lower line: split is the nominal v(bl0) - v(blb0),
+* taken on 20 fF of line and latch node, and the split that the pulse really leaves is measured.
+.param charge_per_volt=20f
+ibl bl0 0 pwl(0 0 5.6n 0 5.7n {(abs(split)-split)/2*charge_per_volt/0.5n} 6.1n {(abs(split)-split)/2*charge_per_volt/0.5n} 6.2n 0)
+iblb blb0 0 pwl(0 0 5.6n 0 5.7n {(abs(split)+split)/2*charge_per_volt/0.5n} 6.1n {(abs(split)+split)/2*charge_per_volt/0.5n} 6.2n 0)
 
 * BITLINE LOADS
 cbl0 bl0 0 10f
@@ -47,11 +52,11 @@ csn sn 0 0.75f
 csnb snb 0 0.75f
 
 .ic v(sn)={vdd} v(snb)={vdd} v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(xdut.xsa.tail)=0
-.tran 5p 4.3n
+.tran 5p 9.3n
 
 .control
 set num_threads=1
-save v(vdd) v(sn) v(snb)
+save v(vdd) v(sn) v(snb) v(bl0) v(blb0)
 
 * BRACKET
 * The offset is the split at which the latch flips: below it SN falls, above it SNB falls.
@@ -64,10 +69,13 @@ foreach end $ends
   reset
   run
   let last = length(time) - 1
-  if time[last] < 4.29e-9
+  if time[last] < 9.29e-9
     echo "offset: transient stopped early at split $end"
     quit 1
   end
+  meas tran line_true find v(bl0) at=6.95n
+  meas tran line_complement find v(blb0) at=6.95n
+  let pair = line_true - line_complement
   let decision = v(sn)[last] - v(snb)[last]
   if abs(decision) < 0.5 * v(vdd)[last]
     echo "offset: latch unresolved at split $end"
@@ -78,14 +86,23 @@ foreach end $ends
       echo "offset: search not bracketed, SNB falls at split $end"
       quit 1
     end
+    set pair_low = "$&pair"
   else
     if decision < 0
       echo "offset: search not bracketed, SN falls at split $end"
       quit 1
     end
+    set pair_high = "$&pair"
   end
   destroy all
 end
+
+* PULSE GAIN
+* The split that the pulse makes on the floating pair is linear in its charge, so the two
+* bracket ends give the pulse's share of the split before SAE. The coupling of the control
+* edges and the tail's pull on the pair stay out of it, so they count as offset.
+let gain = ($pair_high - $pair_low) / ($high - $low)
+set gain = "$&gain"
 
 * BISECTION
 * Nine halvings leave a 0.2 mV interval.
@@ -96,7 +113,7 @@ repeat 9
   reset
   run
   let last = length(time) - 1
-  if time[last] < 4.29e-9
+  if time[last] < 9.29e-9
     echo "offset: transient stopped early at split $middle"
     quit 1
   end
@@ -109,6 +126,8 @@ repeat 9
   destroy all
 end
 
-let offset = 500 * ($low + $high)
+let nominal = 500 * ($low + $high)
+let offset = $gain * nominal
+echo "offset: nominal split $&nominal mV, pulse gain $&gain, split made by the pulse $&offset mV"
 echo "offset_mv = $&offset"
 .endc

@@ -10,19 +10,19 @@ set size(tail_l) 0.15
 set size(cap_w) 3           ;# coupling capacitor
 set size(cap_l) 2
 set size(i1p_w) 0.42        ;# first chain stage, SAE to c1
-set size(i1n_w) 0.42
-set size(i2p_w) 0.84        ;# second chain stage, c1 to c2
+set size(i1n_w) 0.6
+set size(i2p_w) 1.2        ;# second chain stage, c1 to c2
 set size(i2n_w) 0.42
 set size(chain_l) 0.15
 set size(d1p_w) 0.42        ;# delay branch, c1 to d1 to dl
 set size(d1n_w) 0.42
 set size(d2p_w) 0.42
 set size(d2n_w) 0.42
-set size(delay_l) 0.5
-set size(i3pa_w) 1.5        ;# plate NAND: hold PMOS on c2
+set size(delay_l) 0.15
+set size(i3pa_w) 0.6        ;# plate NAND: hold PMOS on c2
 set size(i3pb_w) 0.42       ;# plate NAND: restore PMOS on dl
-set size(i3na_w) 1          ;# plate NAND: series NMOS on c2
-set size(i3nb_w) 1          ;# plate NAND: series NMOS on dl
+set size(i3na_w) 1.2        ;# plate NAND: series NMOS on c2
+set size(i3nb_w) 1.2        ;# plate NAND: series NMOS on dl
 set size(mux_w) 1           ;# column mux, one device a bitline
 set size(mux_l) 0.15
 set size(pre_w) 0.42        ;# bitline precharge
