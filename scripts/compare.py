@@ -20,13 +20,11 @@ SPLITS_MV = (20, 40, 80, 160)
 WAVEFORM_SPLIT_MV = 40
 PARALLEL = 3
 
-# Offset rows of the clean-clone CI run at commit 6125e7c, 40 samples at tt, extracted. A rerun
-# of both offset benches costs about 5 CPU minutes, the whole budget of this target.
-OFFSET_SIGMA_MV = {"boost": 7.640, "plain": 6.599}
-OFFSET_RUN = "CI run at commit 6125e7c, signoff run of signoff/tavis.toml and signoff/tavis_slice_plain.toml"
+# Offset rows of the extracted slices, 40 samples at tt on floating bitlines. A rerun of both
+# offset benches costs about 5 CPU minutes, the whole budget of this target.
+OFFSET_SIGMA_MV = {"boost": 7.163, "plain": 6.541}
+OFFSET_RUN = "signoff sim signoff/tavis.toml offset and signoff run signoff/tavis_slice_plain.toml, 2026-12-26"
 
-# Drawn outline of the boosted slice, the LVS figure of the same CI run
-BOOST_OUTLINE_UM = (9.2, 22.8)
 
 # Metal 2 carries SN and SNB from the mux to the bottom edge, so it sets the outline of either
 # slice. The other GDS layers show where the devices end (layer 69 holds metal 2, its labels
@@ -375,19 +373,11 @@ def report(records, stamp, areas, react, failures, jobs):
          f"{plain['outline'][0]:.2f} x {plain['outline'][1]:.2f}", f"{run}, KLayout on the GDS of ``make layout``"],
         ["GDS outline (um2)", f"{boost['outline'][0] * boost['outline'][1]:.2f}",
          f"{plain['outline'][0] * plain['outline'][1]:.2f}", "as above"],
-        ["Lowest shape on any layer but metal 2, below the top edge (um)", f"{-boost['devices'][1]:.2f}",
-         f"{-plain['devices'][1]:.2f}", "as above"],
     ]
     lines += rst_table(["Figure", "Boosted", "Plain", "Run"], rows)
-    drawn = (abs(boost["outline"][0] - BOOST_OUTLINE_UM[0]) < 0.01
-             and abs(boost["outline"][1] - BOOST_OUTLINE_UM[1]) < 0.01)
-    text = (f"The boosted slice's outline {'agrees with' if drawn else 'differs from'} its drawn "
-            f"{BOOST_OUTLINE_UM[0]} x {BOOST_OUTLINE_UM[1]} um. The plain reference is the same drawing with the "
-            "capacitor and chain left out, and its SN and SNB leads on metal 2 still run to the bottom edge, so "
-            f"its outline is the same. Its devices end {-plain['devices'][1]:.2f} um below the top edge, so a "
-            f"plain slice drawn for its own sake could be about {plain['outline'][0]:.1f} x "
-            f"{-plain['devices'][1]:.1f} um ({plain['outline'][0] * -plain['devices'][1]:.0f} um2). The "
-            "difference is what the boost costs in area.")
+    extra = boost["outline"][0] * boost["outline"][1] - plain["outline"][0] * plain["outline"][1]
+    text = ("The plain reference is the same drawing with the capacitor, the chain and its delay branch "
+            f"left out, so the difference of {extra:.0f} um2 is what the boost costs in area.")
     lines += [""] + textwrap.wrap(text, width=96) + [""]
     lines.append(f"{failures} of {jobs} runs failed." if failures else f"All {jobs} runs finished.")
     return "\n".join(lines) + "\n"

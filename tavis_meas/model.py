@@ -223,6 +223,20 @@ def port_timing(plot):
             "latch_split": true - bar, "latch_common": (true + bar) / 2}
 
 
+def plate_edge(time, plate, vdd, sense):
+    """Full-swing time of the plate's fall after SAE at the slope of its own swing.
+
+    The one-shot drive restores the plate before it reaches ground at the fast corners, so the
+    ramp is taken through 10 % and 90 % of the swing down to the plate's lowest point, and
+    scaled to a full supply swing at that slope.
+    """
+    floor = -wave.maximum(time, -plate, sense, time[-1])
+    swing = vdd - floor
+    if swing < 0.5 * vdd:
+        raise MeasureError(f"the plate falls only to {floor:.3f} V after SAE")
+    return ramp_time(time, plate, floor, vdd, "fall", after=sense) * vdd / swing
+
+
 def slice_timing(plot, tail, plate, copies=len(SPLITS_MV)):
     """Per copy: latch-node split and common mode at SAE, reaction, output delay, tail minimum
     and plate edge.
@@ -243,7 +257,7 @@ def slice_timing(plot, tail, plate, copies=len(SPLITS_MV)):
         if output < decided:
             raise MeasureError(f"slice {copy}: Q rises before the output latch has set")
         low = wave.maximum(time, -plot[f"xs{copy}.{tail}"], sense, time[-1])
-        edge = ramp_time(time, plot[f"xs{copy}.{plate}"], 0.0, vdd, "fall", after=sense)
+        edge = plate_edge(time, plot[f"xs{copy}.{plate}"], vdd, sense)
         results.append({"split": true - bar, "common": (true + bar) / 2,
                         "reaction": decided - sense, "output": output - decided,
                         "tail_min": -low, "plate_edge": edge})

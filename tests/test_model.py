@@ -214,6 +214,24 @@ def test_slice_timing_of_known_edges():
     assert [sense["plate_edge"] for sense in senses] == pytest.approx([100e-12] * 2, rel=1e-3)
 
 
+def test_plate_edge_of_a_partial_swing_is_scaled_to_the_full_swing():
+    # The plate falls from 1.8 to 0.6 V in 50 ps and is restored, so its slope is that of a
+    # full 1.8 V ramp in 75 ps.
+    time = np.linspace(0, 2e-9, 20001)
+    plate = np.clip(1.8 - 1.2 * (time - 0.6e-9) / 50e-12, 0.6, 1.8)
+    plate = np.where(time > 0.9e-9, 1.8, plate)
+    assert model.plate_edge(time, plate, 1.8, 0.5e-9) == pytest.approx(75e-12, rel=1e-3)
+    slower = np.clip(1.8 - 1.2 * (time - 0.6e-9) / 100e-12, 0.6, 1.8)
+    assert model.plate_edge(time, slower, 1.8, 0.5e-9) == pytest.approx(150e-12, rel=1e-3)
+
+
+def test_plate_that_hardly_falls_fails():
+    time = np.linspace(0, 2e-9, 2001)
+    plate = np.clip(1.8 - 0.6 * (time - 0.6e-9) / 50e-12, 1.2, 1.8)
+    with pytest.raises(model.MeasureError, match="plate falls only"):
+        model.plate_edge(time, plate, 1.8, 0.5e-9)
+
+
 def test_missing_vector_fails():
     time = np.linspace(0, 2e-9, 201)
     with pytest.raises(KeyError):
