@@ -894,3 +894,51 @@ and 7.188 pJ for port B, against the 4 pJ limit.
   at sf_cold have no error, and a slice takes 7.6 fJ from PCH_N against 9.6 fJ
   (`python3 scripts/run_deck.py benches/column.sp --corner C`, 2026-12-25, schematic).
 
+
+Select sized without its drawn line
+-----------------------------------
+
+With both ports' positions taking the drawn slices, the read bench at tt (`signoff sim
+signoff/tavis.toml read --corner tt`, 2026-12-25, started 23:44 UTC, extracted slices in the
+schematic macro) found the mux barely open. The selected SEL0_N or SEL1_N reached its lowest
+point of only 0.76 to 0.91 V before the trigger lifted it again, so the least latch-node split
+was 11.9 mV and the largest 28.6 mV. The bitline split at SAE was 622 to 953 mV, the access
+1.847 ns and the energy 9.23 pJ a read.
+
+- Cause: the select pull-down was a 3 um NMOS on a 1.5 um stack device, sized on schematic
+  slices, where it already stopped at 0.2 to 0.4 V. The drawn select line adds 2.3 fF
+  (SEL0_N) and 1.9 fF (SEL1_N) a slice, about 35 fF over the 16 slices, to the 32 mux gates,
+  and its 50 % point now came 240 to 250 ps after WLEN, about 50 ps before the trigger.
+- First fix: an 8 um pull-down on an 8 um stack device and 4 and 2 um predrivers. The select
+  then fell to -0.09 V with its 50 % point 170 to 190 ps after WLEN at tt, and the latch-node
+  split came to 124.5 to 184.4 mV at tt and 96.0 to 135.8 mV at ss_cold, but 145.4 to
+  242.6 mV at ff_hot (same bench, extracted slices, started 23:48, 23:53 and 23:58 UTC). The
+  two 8 um stack gates on muxoff_n slowed the mux's closing to 97 ps after the trigger at tt
+  (73 ps at ff_hot, 138 ps at ss_cold), and the latch nodes follow the bitlines all that time.
+- Second attempt: the stack device at 3 um, to lighten muxoff_n, and the select pull-ups at
+  10 um. At ff_hot (started 00:10 UTC) the mux closed 33 ps after the trigger and the
+  latch-node split was 73.8 to 135.6 mV, but the select again stopped at 0.45 to 0.76 V, so
+  the mux was only partly open and the split rested on the pull-down's strength.
+- Fix: the 8 um pull-down on a 4 um stack device, 4 and 2 um predrivers and 10 um select
+  pull-ups. The read bench with extracted slices gave the figures below (started 00:15 UTC
+  at ss_cold, 00:20 at ff_hot and 00:24 at tt, 2026-12-26). Mux and wordline delays run from
+  WLOFF_N falling, at 50 %, worst read. The select's lowest point is for the selected column.
+
+======== ============= ============== ========== ============ ========== ==========
+corner   latch split,  bitline split, select     wordline,    mux, ps    access, ns
+         mV            mV             lowest, V  ps
+======== ============= ============== ========== ============ ========== ==========
+tt       81.0 to 138.8 501 to 739     0.06       80.9         70.6       1.752
+ss_cold  83.0 to 119.6 612 to 751     -0.05      121.6        114.9      2.730
+ff_hot   91.9 to 171.6 506 to 887     0.27       61.1         43.4       1.368
+======== ============= ============== ========== ============ ========== ==========
+
+- Still open: at ff_hot the trigger comes 250 ps after WLEN and cuts the select's fall at
+  0.27 to 0.56 V, so the mux is not fully open there, and with it fully open (first fix) the
+  split rose to 242.6 mV. The split window at all three corners now depends on the pull-down's
+  strength. A mux fully open at every corner needs the select to fall before the wordline
+  rises and a mux closing near 40 ps after the trigger, both ahead of a dummy-wordline trigger
+  that comes earlier at ff_hot. The idle SEL1_N still rises to 1.87 V at tt when PCH_N lifts
+  at the clock edge, through its 0.79 fF a slice to PCH_N in the drawing (12.6 fF over the
+  16 slices against a 2 um hold PMOS). Energy is 9.14 pJ a read at tt, 7.36 at ss_cold and
+  13.20 at ff_hot.
