@@ -938,7 +938,8 @@ ff_hot   91.9 to 171.6 506 to 887     0.27       61.1         43.4       1.368
   split rose to 242.6 mV. The split window at all three corners now depends on the pull-down's
   strength. A mux fully open at every corner needs the select to fall before the wordline
   rises and a mux closing near 40 ps after the trigger, both ahead of a dummy-wordline trigger
-  that comes earlier at ff_hot. The idle SEL1_N still rises to 1.87 V at tt when PCH_N lifts
-  at the clock edge, through its 0.79 fF a slice to PCH_N in the drawing (12.6 fF over the
-  16 slices against a 2 um hold PMOS). Energy is 9.14 pJ a read at tt, 7.36 at ss_cold and
+  that comes earlier at ff_hot. The idle SEL1_N still rises to 1.87 V at tt over the 0.2 to
+  0.5 ns after the clock edge, against 1.82 V on SEL0_N. The read bench does not save PCH_N,
+  but the drawing couples SEL1_N to PCH_N with 0.79 fF a slice against 0.04 fF for SEL0_N,
+  which points at PCH_N's rise at the clock edge. Energy is 9.14 pJ a read at tt, 7.36 at ss_cold and
   13.20 at ff_hot.
