@@ -4,7 +4,9 @@ Tavis boosted sense amplifier against the plain latch on one SAE net
 .include ../spice/tavis_sa_plain.spice
 .option num_threads=1
 .param split=0.04
-.param split_least=0.08
+* The macro's least latch-node split at ss_cold, from the read bench with the drawn slices
+* (83.1 mV, 2026-12-26).
+.param split_least=0.083
 .csparam split_least={split_least}
 
 * SUPPLY

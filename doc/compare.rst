@@ -4,7 +4,7 @@ Boosted and plain sense amplifier
 The boosted amplifier is compared with the same latch and tail switch without the coupling
 capacitor and its chain (tavis_slice_plain). Both slices are drawn by ``layout/tavis_slice.tcl``
 and extracted by signoff. Every figure on this page comes from the extracted slices in the run
-of ``make compare`` at 2026-12-25 18:49 UTC, unless a row names another run.
+of ``make compare`` at 2026-12-26 00:44 UTC, unless a row names another run.
 
 How the comparison runs
 -----------------------
@@ -46,38 +46,38 @@ ss_cold (ss, 1.62 V, -40 C, high R and C)
      - Speed-up (%)
      - Energy per sense, boosted / plain (fJ)
    * - 20
-     - 20.0 / 20.4
-     - 626.9 / 664.3
-     - 5.6
-     - 375.2 / 616.5
-     - 39.1
-     - 129.1 / 79.1
+     - 23.2 / 22.4
+     - 626.6 / 698.0
+     - 10.2
+     - 494.7 / 652.5
+     - 24.2
+     - 229.3 / 97.8
    * - 40
-     - 40.6 / 41.1
-     - 405.0 / 420.7
-     - 3.7
-     - 267.5 / 386.4
-     - 30.8
-     - 127.4 / 77.6
+     - 44.3 / 43.0
+     - 404.1 / 463.3
+     - 12.8
+     - 327.5 / 433.2
+     - 24.4
+     - 226.5 / 95.0
    * - 80
-     - 82.1 / 82.5
-     - 280.8 / 260.0
-     - -8.0
-     - 195.8 / 239.6
-     - 18.3
-     - 125.0 / 75.3
+     - 85.7 / 84.1
+     - 276.4 / 304.7
+     - 9.3
+     - 233.0 / 284.3
+     - 18.1
+     - 223.3 / 91.8
    * - 160
-     - 165.9 / 165.9
-     - 205.4 / 166.8
-     - -23.1
-     - 149.7 / 156.9
-     - 4.6
-     - 122.2 / 72.4
+     - 167.5 / 166.5
+     - 195.8 / 195.7
+     - -0.1
+     - 167.0 / 183.8
+     - 9.2
+     - 219.6 / 88.0
 
-At 40 mV the tail stands at 1.10 V in the boosted slice and 0.94 V in the plain one as SAE rises
-in the second sense, and the boosted tail falls to -0.076 V. In the first sense the tails stand
-at 0.84 and 0.90 V. The react bench of the same signoff call gave 405.0 / 420.7 ps at 40 mV,
-against 267.5 / 386.4 ps in the first sense.
+At 40 mV the tail stands at 0.88 V in the boosted slice and 0.93 V in the plain one as SAE rises
+in the second sense, and the boosted tail falls to -0.051 V. In the first sense the tails stand
+at 0.82 and 0.89 V. The react bench of the same signoff call gave 395.1 / 454.8 ps at 40 mV,
+against 327.5 / 433.2 ps in the first sense.
 
 Energy per sense at 40 mV, second cycle:
 
@@ -88,17 +88,17 @@ Energy per sense at 40 mV, second cycle:
      - Boosted (fJ)
      - Plain (fJ)
    * - VDD pin
-     - 99.3
-     - 63.7
+     - 200.8
+     - 77.4
    * - SAE pin
-     - 28.1
-     - 14.0
+     - 25.6
+     - 17.6
    * - Total
-     - 127.4
-     - 77.6
+     - 226.5
+     - 95.0
    * - 16 slices of a port (pJ)
-     - 2.038
-     - 1.242
+     - 3.623
+     - 1.521
 
 tt (tt, 1.8 V, 27 C)
 --------------------
@@ -114,38 +114,38 @@ tt (tt, 1.8 V, 27 C)
      - Speed-up (%)
      - Energy per sense, boosted / plain (fJ)
    * - 20
-     - 20.6 / 20.3
-     - 476.0 / 519.9
+     - 23.4 / 22.9
+     - 399.3 / 408.0
+     - 2.1
+     - 360.7 / 393.9
      - 8.4
-     - 410.3 / 499.1
-     - 17.8
-     - 162.4 / 104.6
+     - 284.2 / 132.0
    * - 40
-     - 41.5 / 40.9
-     - 344.8 / 385.8
-     - 10.6
-     - 283.9 / 366.3
-     - 22.5
-     - 159.4 / 101.9
+     - 44.3 / 43.7
+     - 308.0 / 317.4
+     - 3.0
+     - 274.9 / 306.1
+     - 10.2
+     - 278.6 / 125.9
    * - 80
-     - 82.9 / 82.1
-     - 232.9 / 267.5
-     - 12.9
-     - 191.7 / 251.4
-     - 23.8
-     - 155.5 / 98.5
+     - 85.6 / 85.1
+     - 229.6 / 240.7
+     - 4.6
+     - 203.6 / 231.1
+     - 11.9
+     - 273.0 / 120.4
    * - 160
-     - 165.0 / 165.1
-     - 163.2 / 173.3
-     - 5.8
-     - 142.0 / 163.1
-     - 12.9
-     - 151.2 / 94.4
+     - 167.2 / 168.0
+     - 168.3 / 172.4
+     - 2.4
+     - 151.6 / 165.1
+     - 8.1
+     - 267.4 / 114.8
 
-At 40 mV the tail stands at 1.15 V in the boosted slice and 1.19 V in the plain one as SAE rises
-in the second sense, and the boosted tail falls to -0.085 V. In the first sense the tails stand
-at 1.08 and 1.15 V. The react bench of the same signoff call gave 344.9 / 385.7 ps at 40 mV,
-against 283.9 / 366.3 ps in the first sense.
+At 40 mV the tail stands at 1.12 V in the boosted slice and 1.19 V in the plain one as SAE rises
+in the second sense, and the boosted tail falls to -0.071 V. In the first sense the tails stand
+at 1.06 and 1.15 V. The react bench of the same signoff call gave 307.4 / 319.9 ps at 40 mV,
+against 274.9 / 306.1 ps in the first sense.
 
 Energy per sense at 40 mV, second cycle:
 
@@ -156,39 +156,39 @@ Energy per sense at 40 mV, second cycle:
      - Boosted (fJ)
      - Plain (fJ)
    * - VDD pin
-     - 124.9
-     - 84.9
+     - 246.4
+     - 104.0
    * - SAE pin
-     - 34.5
-     - 17.0
+     - 32.1
+     - 21.9
    * - Total
-     - 159.4
-     - 101.9
+     - 278.6
+     - 125.9
    * - 16 slices of a port (pJ)
-     - 2.550
-     - 1.630
+     - 4.457
+     - 2.015
 
 What the comparison shows
 -------------------------
 
-- At ss_cold the speed-up of the boosted slice over the plain one lies between -23.1 and 5.6 %
-  in the second sense, and between 4.6 and 39.1 % in the first (negative means slower).
-- At tt the speed-up of the boosted slice over the plain one lies between 5.8 and 12.9 % in the
-  second sense, and between 12.9 and 23.8 % in the first (negative means slower).
+- At ss_cold the speed-up of the boosted slice over the plain one lies between -0.1 and 12.8 %
+  in the second sense, and between 9.2 and 24.4 % in the first (negative means slower).
+- At tt the speed-up of the boosted slice over the plain one lies between 2.1 and 4.6 % in the
+  second sense, and between 8.1 and 11.9 % in the first (negative means slower).
 - The capacitor loads the tail. Until the chain switches, the plate is held at VDD, so the tail
   switch empties the tail and the capacitor together. In the second sense at 40 mV the boosted
-  tail falls below 0.1 V 119 (ss_cold) and 92 (tt) ps after SAE, against 73 (ss_cold) and 62
-  (tt) ps for the plain tail.
-- The plate crosses half supply 214 (ss_cold) and 127 (tt) ps after SAE. At ss_cold that is
-  after the 167 ps in which the plain latch resolves 160 mV. The boost then comes late and the
+  tail falls below 0.1 V 81 (ss_cold) and 62 (tt) ps after SAE, against 62 (ss_cold) and 46 (tt)
+  ps for the plain tail.
+- The plate crosses half supply 216 (ss_cold) and 137 (tt) ps after SAE. At ss_cold that is
+  after the 196 ps in which the plain latch resolves 160 mV. The boost then comes late and the
   slower tail remains, which fits the boosted latch losing most at large splits.
 - After SAE falls, the chain lifts the plate while precharge lifts the tail through the input
-  pair. The tails start the second sense at 1.10 (boosted) and 0.94 V (plain) at ss_cold, 1.15
+  pair. The tails start the second sense at 0.88 (boosted) and 0.93 V (plain) at ss_cold, 1.12
   (boosted) and 1.19 V (plain) at tt.
 - In the first sense the tail starts from the zero of the initial condition and charges through
   the input pair while the split develops. With the capacitor on the tail that draws more
   charge, which amplifies the split before SAE. At 40 mV and ss_cold the latch-node split at SAE
-  is 55.8 mV in the boosted slice against 43.4 mV in the plain one, and 40.6 against 41.1 mV in
+  is 57.0 mV in the boosted slice against 45.2 mV in the plain one, and 44.3 against 43.0 mV in
   the second sense.
 - In the macro the input pair charges the tail whenever the latch nodes are precharged, so a
   read does not start from an empty tail, and the second sense is the case to quote. The react
@@ -196,10 +196,11 @@ What the comparison shows
 - The plain tail charges slowly through the input pair during precharge, and a higher tail makes
   the plain latch slower, so the second-sense figures depend on the precharge time. With 1 ns of
   precharge (``make compare`` at commit 75d5d07, 2026-12-25 15:51 UTC, extracted) the plain tail
-  reached 0.91 V at ss_cold and the speed-up at 40 mV was -2.6 %, against 0.94 V and 3.7 % here.
-- The boost costs energy in every sense. At 40 mV the boosted slice draws 99.3 (ss_cold) and
-  124.9 (tt) fJ on its VDD pin against 63.7 (ss_cold) and 84.9 (tt) fJ, and 28.1 (ss_cold) and
-  34.5 (tt) fJ on SAE against 14.0 (ss_cold) and 17.0 (tt) fJ.
+  reached 0.91 V at ss_cold and the speed-up at 40 mV was -2.6 %, against 0.93 V and 12.8 %
+  here.
+- The boost costs energy in every sense. At 40 mV the boosted slice draws 200.8 (ss_cold) and
+  246.4 (tt) fJ on its VDD pin against 77.4 (ss_cold) and 104.0 (tt) fJ, and 25.6 (ss_cold) and
+  32.1 (tt) fJ on SAE against 17.6 (ss_cold) and 21.9 (tt) fJ.
 
 Figures
 -------
@@ -222,26 +223,19 @@ Offset and area
      - Plain
      - Run
    * - Offset sigma, 40 samples at tt (mV)
-     - 7.64
-     - 6.60
-     - CI run at commit 6125e7c, signoff run of signoff/tavis.toml and signoff/tavis_slice_plain.toml, extracted
+     - 7.16
+     - 6.54
+     - signoff sim signoff/tavis.toml offset and signoff run signoff/tavis_slice_plain.toml, 2026-12-26, extracted
    * - GDS outline (um)
-     - 9.20 x 22.80
-     - 9.20 x 22.80
-     - ``make compare``, 2026-12-25 18:49 UTC, KLayout on the GDS of ``make layout``
+     - 9.60 x 27.98
+     - 9.60 x 19.62
+     - ``make compare``, 2026-12-26 00:44 UTC, KLayout on the GDS of ``make layout``
    * - GDS outline (um2)
-     - 209.76
-     - 209.76
-     - as above
-   * - Lowest shape on any layer but metal 2, below the top edge (um)
-     - 22.60
-     - 16.70
+     - 268.56
+     - 188.40
      - as above
 
-The boosted slice's outline agrees with its drawn 9.2 x 22.8 um. The plain reference is the same
-drawing with the capacitor and chain left out, and its SN and SNB leads on metal 2 still run to
-the bottom edge, so its outline is the same. Its devices end 16.70 um below the top edge, so a
-plain slice drawn for its own sake could be about 9.2 x 16.7 um (154 um2). The difference is
-what the boost costs in area.
+The plain reference is the same drawing with the capacitor, the chain and its delay branch left
+out, so the difference of 80 um2 is what the boost costs in area.
 
 All 8 runs finished.

@@ -7,6 +7,13 @@ and either port can read or write any word in every cycle. The array holds 8 row
 columns of 8T cells, two words a row, and each port reads through 16 latch sense amplifiers
 whose tail a cap_mim_m3_1 capacitor pulls below ground just after sense enable.
 
+Note that this sheet still describes the second cut of the read path (three-inverter plate
+chain, 1.5 um mux, one drawn slice for both ports). The third cut (one-shot plate drive,
+wordline freeze, a drawn slice for each port) is described in README.md, doc/compare.rst
+and doc/tavis_slice.rst, and its sheet is listed as open in signoff/pending. The three
+curves below were redrawn from the third cut's runs, as their captions say, so they no longer
+match the second cut's figures in the text.
+
 Every figure below names the run that made it and the netlist it was taken on:
 
 - *extracted*: the drawn column slice, extracted by signoff, in all 32 slice positions of the

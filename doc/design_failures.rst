@@ -942,6 +942,10 @@ script, 2026-12-25 22:16 UTC, schematic).
   at ss_cold.
 - Fix: a 1 um restore PMOS and a 0.3 um delay branch. The plate is back above half supply
   631 ps after SAE and above 90 % of VDD before SAE falls. The react bench keeps the check.
+- The lean chain below took the restore PMOS back to 0.42 um, which the schematic react bench
+  passed at ss_cold. The drawn slice did not: its plate took 1.1 ns to climb back and stood at
+  1.45 V when SAE fell (react run of ``make compare``, 2026-12-26 00:40 UTC, extracted). The
+  restore PMOS is back at 1 um in the amplifier and the drawing.
 
 Offset on floating bitlines from an empty tail
 ----------------------------------------------

@@ -9,7 +9,10 @@ corner, a reviewer who had no part in the plan read the netlists, benches and fi
 added T1 to T4, and the second cut was built against them. Once the model, the logic
 testbenches and the port-register flow were built, a reviewer who had no part in them worked
 the cases M1 to M4, L1 to L4 and F1 to F4 through them. C1 comes from the comparison of the
-boosted and the plain slice.
+boosted and the plain slice. A third round, by reviewers who had no part in the second cut,
+gave U1 to U14; the third cut of the read path answers U1 to U9, and U10 to U14 (the model's
+block decks, the routed registers, the decks' known-answer tests and the datasheet) stay open
+for the next cut.
 Each case names the bench or run that exercises it.
 
 .. list-table::
@@ -166,3 +169,48 @@ Each case names the bench or run that exercises it.
      - high
      - The react testbench measures the second of two reads 9 ns apart. The stretch row boost_speedup is missed and printed so, and doc/design_failures.rst records the cause.
      - react bench (row boost_speedup); ``make compare`` (doc/compare.rst)
+   * - U1
+     - The boost loses at the macro's own split: second of two reads at ss_cold, extracted, +3.7 % at 40 mV and -8.0 % at 80 mV, because the chain's last PMOS was back at 0.42 um, so the plate rose inside precharge and pumped the floating tail, and the falling tail dragged the plate before its edge.
+     - high
+     - One-shot plate drive: SAE through two inverters to a NAND2 whose second input is SAE delayed through two more, so the plate falls after the tail switch has emptied the tail and is restored while SAE and the switch are still on. 1/0.15 PMOS pair and 3 um tail switch in both latches. Chain sized by the second-sense sweeps (``make boost_sweep``, ``make boost_lean``, doc/tail_sweep.rst) for the least energy that keeps a speed-up at the macro's split. Extracted, ss_cold, react bench of 2026-12-26 00:55 UTC: 13.1 % at 40 mV, 6.8 % at the macro's least latch split (83 mV); tail before SAE 0.873 V against 0.926 V plain, so the tail is no longer pumped. The stretch row stays missed and listed.
+     - react bench (rows boost_speedup, figure speedup_least_pct); ``make compare``; ``make compare_macro`` (doc/compare.rst)
+   * - U2
+     - The freeze captured the latch split but not the bitlines: the wordline fell 106 to 157 ps after the trigger and the bitlines swung up to 985 mV at tt.
+     - high
+     - Each wordline has its own 6 um pull-down on a freeze net made from the trigger; the select drivers were resized for the drawn select lines. Extracted, tt: wordline down 81 ps and mux off 71 ps after the trigger, largest bitline split 739 mV (read bench, 2026-12-26 00:30 UTC). The trigger comes while the wordline is still rising, with the bitline already about 0.4 V down, so the 40 ps and 350 mV aims are missed and listed in signoff/pending.
+     - read bench (figures freeze_a_wordline_ps, freeze_a_mux_ps, split_max_mv)
+   * - U3
+     - Energy 6.55 pJ against 4 pJ, and a net-by-net estimate above 4 pJ even with the boost removed.
+     - high
+     - The fourth attempt took the bitline equalisers out, the mux to 1 um and froze the wordlines, but the one-shot boost, the 3 um tail switch, the 1 um PMOS pair and the redrawn latch nodes added more than that saved: 8.52 pJ at tt with the extracted slices. The row stays pending with the fourth attempt and the net-by-net lower bound in doc/design_failures.rst ("Read energy, fourth attempt").
+     - read bench (rows energy_a, energy_b); ``make energy``
+   * - U4
+     - Regeneration limited by the minimum 0.42/0.3 PMOS pair.
+     - medium
+     - 1/0.15 pair in both latches. Offset over 200 seeds on the schematic with floating bitlines is 8.05 mV, and neither 1/0.3 (8.28 mV) nor 0.42/0.3 (8.41 mV) does better, so no pair gives the plan's margin (listed). The row's 40 seeds on the extracted slice give 7.16 mV.
+     - offset bench (row offset_sigma); ``signoff sim signoff/tavis.toml offset --samples 200 --schematic``
+   * - U5
+     - The stretch row timed each slice from its own SAE and measured at 40 mV only.
+     - medium
+     - Both slices hang on one SAE net from a copy of the timer's SAE driver, with the port's other 14 slices and 16 output-latch SAE gates as load, and the bench prints the speed-up at 40 mV and at the macro's least latch split. The macro read once with the boosted slices and once with the plain slice in all 32 positions, same timer, is ``make compare_macro``.
+     - react bench; ``make compare_macro`` (doc/compare.rst)
+   * - U6
+     - Two abutting slices failed the kit's KLayout DRC at the seam (nsdm.1, psdm.1).
+     - high
+     - Taps run edge to edge and every diffusion stays at least 0.315 um from the side edges. The two-slice arrays tavis_slice_x2 and tavis_slice_b_x2 are listed as cells, so DRC sees the seam; both pass.
+     - drc of signoff/tavis_slice.toml and signoff/tavis_slice_b.toml
+   * - U7
+     - Port B's 16 positions used port A's slice, whose bitline pins sit on port A's tracks.
+     - high
+     - One script with one parameter draws tavis_slice on the outer tracks and tavis_slice_b on the inner tracks; port B's positions take tavis_slice_b, which has its own configuration of kind analog with its own tail row (tail_min_b).
+     - signoff/tavis_slice_b.toml; read bench (access_b_ns on the drawn port B slices)
+   * - U8
+     - Precharge release put 7 to 13 mV of systematic error on the bitline pairs, and the offset bench drove the bitlines from stiff sources.
+     - high
+     - Each column's precharge and mux under its own column, SN and SNB crossing once as a metal 3 pair, PCH_N to the latch-node precharge on metal 4. Every aggressor but PCH_N on port B (0.048 fF) and the bitlines themselves (0.012 to 0.066 fF) is within 0.02 fF on both slices (listed). The offset bench floats the bitlines through precharge release and puts the split on with a charge pulse: sigma 7.16 mV and mean -4.37 mV over 40 seeds on the extracted slice, against the 0.5 mV aim for the mean (listed).
+     - latch_cap and inner_coupling benches of both slice configurations; offset bench
+   * - U9
+     - No usable LEF: labels were not ports and no configuration listed a LEF.
+     - medium
+     - Ports are made with class and use (VDD power, VSS ground, signals with their direction); Magic writes a LEF for each slice, and the slice configurations list it, so the lef check runs.
+     - lef of the three slice configurations

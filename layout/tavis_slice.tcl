@@ -20,7 +20,7 @@ set size(d2p_w) 0.42
 set size(d2n_w) 0.42
 set size(delay_l) 0.15
 set size(i3pa_w) 0.6        ;# plate NAND: hold PMOS on c2
-set size(i3pb_w) 0.42       ;# plate NAND: restore PMOS on dl
+set size(i3pb_w) 1          ;# plate NAND: restore PMOS on dl
 set size(i3na_w) 1.2        ;# plate NAND: series NMOS on c2
 set size(i3nb_w) 1.2        ;# plate NAND: series NMOS on dl
 set size(mux_w) 1           ;# column mux, one device a bitline

@@ -4,8 +4,9 @@ Tavis is a 16-word by 16-bit true dual-port register file for SKY130 with the 1.
 The datasheet is doc/datasheet.rst.
 Two independent ports, each with its own clock, read and write an array of 8 rows by 32
 columns of 8T cells. Each port reads through a latch sense amplifier whose tail a
-cap_mim_m3_1 capacitor pulls below ground just after sense enable, so the latch resolves a
-small bitline split quickly. The macro is hand-written SPICE on the kit's devices, with
+cap_mim_m3_1 capacitor pulls below ground just after sense enable. At the macro's own
+latch-node split the boost makes the latch about a tenth faster at the slow corner, for about
+a sixth more read energy (doc/compare.rst). The macro is hand-written SPICE on the kit's devices, with
 synthesised port registers simulated as the kit's standard-cell transistors.
 
 ```
@@ -15,8 +16,8 @@ synthesised port registers simulated as the kit's standard-cell transistors.
             |                                                 |
    tavis_rowdec A --WLA[7:0]-->  [ tavis_array: 8 x 32 tavis_cell ]  <--WLB[7:0]-- tavis_rowdec B
    dummy wordline A                     |          |                  dummy wordline B
-          BLA/BLAB x32 -> 16 x tavis_slice A    16 x tavis_slice B <- BLB/BLBB x32
-          (precharge, 2:1 mux, boosted tavis_sa)
+          BLA/BLAB x32 -> 16 x tavis_slice    16 x tavis_slice_b <- BLB/BLBB x32
+          (precharge, 2:1 mux, boosted tavis_sa; port A's and port B's drawings)
           16 x tavis_write A, 16 x tavis_dout A -> QA      QB <- tavis_dout B, tavis_write B
 ```
 
@@ -192,13 +193,16 @@ of the 6,400 transistors), so the macro configuration runs four at a time on 24 
 ## Commands
 
     make read        # the main job: one read bench at tt, prints access, splits and energy
-    make test        # the tests: generated files, measurement tests, layout, then the three signoff configurations
-    make layout      # both slices as GDS under build/layout
+    make test        # the tests: generated files, measurement tests, layout, then the four signoff configurations
+    make layout      # the port A, port B and plain slices and the two-slice arrays, GDS and LEF under build/layout
     make model       # the model bench at tt: block benches, the model in Icarus, one macro read
     make logic       # the logic testbench and the reset test in Icarus
     make flow        # the stock OpenROAD flow on tavis_ctrl at the slow and fast corners
     make energy      # energy of a lone read and a lone write by block type at tt
     make compare     # boosted against plain amplifier, extracted, at ss_cold and tt (doc/compare.rst)
+    make compare_macro    # one macro read at ss_cold with the boosted slices and again with plain ones
+    make boost_sweep # second-sense sweep of the plate drive, pulse, tail switch and capacitor
+    make boost_lean  # PMOS pair candidates and the lean one-shot chains
     make datasheet_plots  # the datasheet's curves from a named signoff run and the compare run
     make tail_sweep  # capacitor and tail switch sweep of the sense amplifier
     make crossings   # the shortest benches at the crossings outside the corner set
