@@ -28,7 +28,7 @@ XD1N d1 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XD2P dl d1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XD1P
 XD2N dl d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XD1P
 XI3PA boost c2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ holds the plate while the tail falls
-XI3PB boost dl VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: the plate is back above 90 % of VDD before SAE falls at ss_cold
+XI3PB boost dl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1 um: at 0.42 um the drawn plate took 1.1 ns to climb back and stood at 1.45 V when SAE fell 1.8 ns after rising at ss_cold
 XI3NA boost c2 n3 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ series pull-down, scaled with XI2P; at 3 um with XI2P 3 um and a 0.3 um delay branch, 15.2 % for 169 fJ added
 XI3NB n3 dl VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as XI3NA
 
