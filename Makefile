@@ -12,7 +12,7 @@ CTRL_PINS := CLK RST_N EN WE A0 A1 A2 A3 $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 1
 	EN_Q WE_Q A0_Q A1_Q A2_Q A3_Q $(foreach i,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,D$(i)_Q) \
 	REP_Q REP_OLD VDD VSS
 
-.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep boost_sweep boost_lean energy column crossings compare compare_macro datasheet_plots logic flow budgets clean
+.PHONY: all netlists stimulus generated ctrl layout picture test pytest signoff read model model_tail_fit tail_sweep boost_sweep boost_lean energy energy_nets column crossings compare compare_macro datasheet_plots logic flow budgets clean
 
 all: ctrl
 
@@ -133,6 +133,16 @@ energy: ctrl
 	$(PYTHON) scripts/energy_breakdown.py build
 	$(PYTHON) scripts/run_deck.py build/energy/energy.sp --corner tt
 	$(PYTHON) scripts/energy_breakdown.py report build/decks/energy.tt/energy.raw
+
+# The same with the extracted slices of a read run (SLICES, its netlists folder) and every net of
+# port A saved, for the net-by-net table: capacitance from the netlists, swing from the run.
+SLICES ?= build/runs/read/netlists
+energy_nets: ctrl
+	$(PYTHON) scripts/energy_breakdown.py build --slices $(SLICES)
+	$(PYTHON) scripts/net_energy.py build --slices $(SLICES) --deck build/energy/energy_extracted.sp
+	$(PYTHON) scripts/run_deck.py build/energy/energy_nets.sp --corner tt
+	$(PYTHON) scripts/energy_breakdown.py report build/decks/energy_nets.tt/energy_extracted.raw
+	$(PYTHON) scripts/net_energy.py report build/decks/energy_nets.tt/energy_extracted.raw
 
 # COLUMN
 # Frozen read, write and precharge restore of one slice; sf_cold is the hardest write.

@@ -111,15 +111,25 @@ def absolute(text, folder, renames=None):
     return "\n".join(out) + "\n"
 
 
-def build():
+def build(slices=None):
+    """The energy deck; slices names a folder of extracted tavis_slice and tavis_slice_b netlists."""
     FOLDER.mkdir(parents=True, exist_ok=True)
+    drawn = {}
+    if slices:
+        drawn = {f"spice/{name}.spice": str(pathlib.Path(slices).resolve() / f"{name}.spice")
+                 for name in ("tavis_slice", "tavis_slice_b")}
+        for path in drawn.values():
+            if not pathlib.Path(path).is_file():
+                raise ValueError(f"{path} missing")
+    stem = "energy_extracted" if slices else "energy"
     program = json.loads(PROGRAM.read_text())
     (FOLDER / "tavis.spice").write_text(metered_top(TOP.read_text()))
     (FOLDER / "tavis_port.spice").write_text(metered_port(PORT.read_text()))
     macro = absolute((BENCH.parent / "macro.inc").read_text(), BENCH.parent,
                      {"../spice/tavis.spice": str(FOLDER / "tavis.spice"),
-                      "../spice/tavis_port.spice": str(FOLDER / "tavis_port.spice")})
-    (FOLDER / "macro.inc").write_text(macro)
+                      "../spice/tavis_port.spice": str(FOLDER / "tavis_port.spice")}
+                     | {f"../{path}": target for path, target in drawn.items()})
+    (FOLDER / f"macro_{stem}.inc").write_text(macro)
 
     # The leaf blocks come from the sign-off cell list, as the sign-off decks get them.
     cells = tomllib.loads(CONFIG.read_text())["cell"]
@@ -129,10 +139,10 @@ def build():
         for path in [schematic] if isinstance(schematic, str) else schematic:
             if path not in files:
                 files.append(path)
-    leaves = [f".include {ROOT / path}" for path in files]
+    leaves = [f".include {drawn.get(path, ROOT / path)}" for path in files]
 
     # The read bench with the energy stimulus, run on to the end of its last cycle.
-    lines = absolute(BENCH.read_text(), BENCH.parent, {"macro.inc": str(FOLDER / "macro.inc"),
+    lines = absolute(BENCH.read_text(), BENCH.parent, {"macro.inc": str(FOLDER / f"macro_{stem}.inc"),
                                                        "stim/read.spice": str(STIMULUS)}).splitlines()
     deck = [lines[0] + " (energy by block type)"] + leaves
     meters = [f"v.xdut.xport{port}.vmeter_{kind}#branch" for port in PORTS for kind, _ in BLOCKS.values()]
@@ -144,8 +154,8 @@ def build():
         if line.strip().lower() == "run":
             deck += [f"save {' '.join(meters)}"] + [f"save {' '.join(cells[i:i + 16])}"
                                                       for i in range(0, len(cells), 16)]
-        deck.append(line.replace("write read.raw", "write energy.raw"))
-    (FOLDER / "energy.sp").write_text("\n".join(deck) + "\n")
+        deck.append(line.replace("write read.raw", f"write {stem}.raw"))
+    (FOLDER / f"{stem}.sp").write_text("\n".join(deck) + "\n")
 
 
 # REPORT
@@ -243,13 +253,14 @@ def report(rawfile):
 def main():
     parser = argparse.ArgumentParser()
     sub = parser.add_subparsers(dest="step", required=True)
-    sub.add_parser("build")
+    step = sub.add_parser("build")
+    step.add_argument("--slices", help="folder of the extracted slice netlists, as a signoff run keeps them")
     step = sub.add_parser("report")
     step.add_argument("rawfile")
     args = parser.parse_args()
     try:
         if args.step == "build":
-            build()
+            build(args.slices)
         else:
             report(args.rawfile)
     except (OSError, ValueError, KeyError, raw.RawError, wave.MeasureError) as error:
