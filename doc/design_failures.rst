@@ -835,7 +835,7 @@ equalisers (`signoff sim signoff/tavis.toml read --corner C --schematic`, 2026-1
 Delays run from WLOFF_N falling to the selected wordline falling and to the select rising, at
 50 %, worst read.
 
-======== ============ ========= ================ ================ ====
+======== ============ ========= ================ ================ ===========
 corner   wordline, ps mux, ps   latch split, mV  bitline split,   access, ns
                                                  mV
 ======== ============ ========= ================ ================ ===========
@@ -911,6 +911,204 @@ and 7.188 pJ for port B, against the 4 pJ limit.
   falls at ss_cold and 1.021 ns at sf_cold (0.861 ns at ss_cold with it), the write and reads
   at sf_cold have no error, and a slice takes 7.6 fJ from PCH_N against 9.6 fJ
   (`python3 scripts/run_deck.py benches/column.sp --corner C`, 2026-12-25, schematic).
+
+Net by net on the drawn slices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On this cut (drawn slices for both ports, one-shot boost, freeze, 1 um mux, select drivers for
+the drawn lines) `make energy` gives 6.542 pJ for a lone port A read and 6.538 pJ for port B
+at tt with schematic slices (2026-12-26, started 00:29 UTC). `make energy_nets` runs the same
+deck with the extracted slices of a read run and every net of port A saved
+(`make energy_nets SLICES=build/runs/read_x3_tt/netlists`, the netlists of `signoff sim
+signoff/tavis.toml read --corner tt --out build/runs/read_x3_tt` of 00:24 UTC, started
+00:34 UTC). It gives 9.144 pJ for port A and 9.113 pJ for port B, the read bench's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block type
+     - schematic slices (pJ)
+     - extracted slices (pJ)
+   * - registers
+     - 0.319
+     - 0.320
+   * - timer
+     - 1.884
+     - 2.375
+   * - row decoder
+     - 1.003
+     - 1.005
+   * - slices
+     - 2.774
+     - 4.876
+   * - output latches
+     - 0.545
+     - 0.548
+   * - whole macro
+     - 6.542
+     - 9.144
+
+The net table below is port A in the extracted run, averaged over its two lone reads (words 0
+and 15, so each wordline rises in one of them). A net's capacitance is summed from the
+netlists: the extracted slice's wiring and devices, the schematic timer, row decoder, output
+latch, write driver, cell and array wire, and the kit cells of the registers. Each device adds
+the charge that a full swing moves on its gate or on one drain at tt, from a deck of one
+device per type and length (`scripts/net_energy.py`): 1.26 fF/um on a 0.15 um NMOS gate,
+1.10 fF/um on a 0.15 um PMOS gate, 0.74 and 0.52 fF/um on their drains, 13.5 fF for the
+3 x 2 um capacitor on each plate. The swing dV is the sum of the net's rises in a read, so
+C VDD dV is the charge that the supply puts on it. The bound is the least that each net must
+take in one read with the present devices (below). The registers' stack nodes in the kit cells
+are not saved, so that row counts only their named nets (the meter gives 0.320 pJ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - C (fF)
+     - dV (V)
+     - C VDD dV (pJ)
+     - share of 9.144 pJ
+     - bound (pJ)
+     - budget (pJ)
+     - second cut (pJ)
+   * - bitlines, 64 nets
+     - 794.6
+     - 0.529
+     - 0.756
+     - 8 %
+     - 0.454
+     - 0.25
+     - 0.75
+   * - latch nodes, 32 nets
+     - 654.8
+     - 1.402
+     - 1.653
+     - 18 %
+     - 1.061
+     - 0.5
+     - 0.9
+   * - boost plate and chain, 16 slices
+     - 692.0
+     - 2.104
+     - 2.620
+     - 29 %
+     - 2.241
+     - 0.45
+     - 0.9
+   * - tails
+     - 376.2
+     - 1.225
+     - 0.830
+     - 9 %
+     - 0.830
+     - 0.1
+     - 0.15
+   * - PCH_N
+     - 122.2
+     - 1.931
+     - 0.425
+     - 5 %
+     - 0.396
+     - 0.3
+     - 0.5
+   * - SEL0_N and SEL1_N
+     - 162.5
+     - 1.034
+     - 0.303
+     - 3 %
+     - 0.303
+     - 0.22
+     - 0.33
+   * - SAE net
+     - 141.0
+     - 1.826
+     - 0.463
+     - 5 %
+     - 0.457
+     - 0.3
+     - 0.45
+   * - wordlines, dummy wordline, WLEN, WLOFF_N, row decoder nets
+     - 1307.8
+     - 0.566
+     - 1.333
+     - 15 %
+     - 1.314
+     - 0.7
+     - about 1.0
+   * - timer drivers, replica path, CLKI
+     - 393.4
+     - 1.308
+     - 0.926
+     - 10 %
+     - 0.853
+     - 0.5 with the registers
+     - 0.45
+   * - registers, named nets
+     - 174.8
+     - 0.234
+     - 0.074
+     - 1 %
+     - 0.074
+     -
+     - 0.32
+   * - output latches and Q
+     - 202.1
+     - 0.936
+     - 0.341
+     - 4 %
+     - 0.341
+     - 0.45
+     - 0.54
+   * - all nets
+     -
+     -
+     - 9.723
+     - 106 %
+     - 8.323
+     - 3.77
+     - 6.55
+
+The largest single nets are SAE (141 fF, 0.463 pJ), PCH_N (0.425 pJ), WLOFF_N (86 fF,
+0.283 pJ), the freeze net (69 fF, 0.227 pJ), SEL1_N and SEL0_N (0.159 and 0.144 pJ) and
+muxoff_n (45 fF, 0.153 pJ). In one slice the plate takes 75.9 fJ (19.1 fF, 2.21 V of rise, as it
+rings below ground after its edge), the chain's four nodes 81 fJ and the tail 51.9 fJ.
+
+The nets sum to 9.72 pJ against the 9.14 pJ that the meters read, so these capacitances run
+high. Every gate is counted with its full inverted channel, and a latch node comes to 20.6 fF
+against the 12.3 fF that the latch_cap bench measures on the extracted slice. Crowbar and cell
+current can't be separated from the table for that reason. By block the table is within
+0.3 pJ of the timer's meter, 0.3 pJ over the row decoder's and 1.0 pJ over the slices'.
+
+The bound keeps every device as drawn and takes for each net the least swing that a read
+needs:
+
+- Bitlines: in the extracted run the least latch-node split at SAE was 83.1 mV on a bitline
+  split of 585 mV (port A, word 0, column 30), so through this mux the 60 mV floor needs
+  422 mV on the falling bitline of every column, not the 250 mV of the budget. We take each
+  bitline's swing at most 422 mV (0.454 pJ).
+- Latch nodes: one node of each pair falls the full supply, the other none (1.061 pJ). Both
+  now fall about 1.4 V in a read.
+- Plate, chain, tails, PCH_N, SEL_N, SAE, the row decoder, the timer and the output latches:
+  every net that switches must swing once, so each is held at one full swing and otherwise
+  as measured.
+
+That gives 8.32 pJ, or about 7.8 pJ scaled to the meters, twice the 4 pJ limit. The boost's
+plate and chain (2.24 pJ) and its capacitor's share of the tails (13.5 of 23.5 fF a tail,
+about 0.48 pJ) are the largest part. Without them, and with latch nodes at the measured 12.3 fF,
+the bound is still about 5.2 pJ, with 1.31 pJ in the wordline row (WLOFF_N into eight row
+gates and the freeze net alone take 0.51 pJ) and 0.85 pJ in the timer's drivers. So 4 pJ
+needs a topology change, not sizing: no boost capacitor, the freeze net off WLOFF_N's
+load, and drivers sized near their slice loads.
+
+- Cause of the rise from 6.55 pJ: the slices' meter went from about 3.3 pJ in the second cut
+  (2.01 pJ schematic and about 1.3 pJ of wiring) to 4.88 pJ. The boost took 2.62 pJ against
+  0.9 pJ, and the tails 0.83 pJ against 0.15 pJ, as both plates of the capacitor and the
+  one-shot chain swing every read. The timer went from 1.66 to 2.38 pJ. Of that, 0.49 pJ is
+  the drawn wiring on SAE, PCH_N and the selects (1.88 pJ with schematic slices), and the rest
+  the select drivers for the drawn lines (muxoff_n and both selects). The row decoder
+  went from 0.72 to 1.01 pJ with the freeze net and its load on WLOFF_N. The bitlines stayed at
+  0.76 pJ, as each falling bitline still moves about 1 V. The drawn slices now add 2.60 pJ to
+  the schematic macro against 1.3 pJ in the second cut.
 
 
 
@@ -1008,7 +1206,6 @@ the 8 mV limit. Longer pairs were tried in both amplifiers, with the same seeds:
   the tail charges through it on the floating pair, which lies outside the PMOS candidates.
   With the lean boost the sigma is 7.35 mV over 40 seeds and 8.05 mV over 200 (same command,
   23:42 and 23:45 UTC).
-=======
 
 Select sized without its drawn line
 -----------------------------------
