@@ -212,6 +212,9 @@ Figures
 
 .. image:: tail_waveform.png
 
+The macro read with the plain slice in every position against the boosted slices, same timer,
+is in doc/compare_macro.rst (``make compare_macro``).
+
 Offset and area
 ---------------
 

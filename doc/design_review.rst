@@ -172,7 +172,7 @@ Each case names the bench or run that exercises it.
    * - U1
      - The boost loses at the macro's own split: second of two reads at ss_cold, extracted, +3.7 % at 40 mV and -8.0 % at 80 mV, because the chain's last PMOS was back at 0.42 um, so the plate rose inside precharge and pumped the floating tail, and the falling tail dragged the plate before its edge.
      - high
-     - One-shot plate drive: SAE through two inverters to a NAND2 whose second input is SAE delayed through two more, so the plate falls after the tail switch has emptied the tail and is restored while SAE and the switch are still on. 1/0.15 PMOS pair and 3 um tail switch in both latches. Chain sized by the second-sense sweeps (``make boost_sweep``, ``make boost_lean``, doc/tail_sweep.rst) for the least energy that keeps a speed-up at the macro's split. Extracted, ss_cold, react bench of 2026-12-26 00:55 UTC: 13.1 % at 40 mV, 6.8 % at the macro's least latch split (83 mV); tail before SAE 0.873 V against 0.926 V plain, so the tail is no longer pumped. The stretch row stays missed and listed.
+     - One-shot plate drive: SAE through two inverters to a NAND2 whose second input is SAE delayed through two more, so the plate falls after the tail switch has emptied the tail and is restored while SAE and the switch are still on. 1/0.15 PMOS pair and 3 um tail switch in both latches. Chain sized by the second-sense sweeps (``make boost_sweep``, ``make boost_lean``, doc/tail_sweep.rst) for the least energy that keeps a speed-up at the macro's split. Extracted, ss_cold, react bench of 2026-12-26 00:55 UTC: 13.1 % at 40 mV, 6.8 % at the macro's least latch split (83 mV); tail before SAE 0.873 V against 0.926 V plain, so the tail is no longer pumped. In the macro the boost does not pay: with plain slices in every position the read at ss_cold is about 20 ps faster and 2.1 pJ cheaper (``make compare_macro``, doc/compare_macro.rst). The stretch row stays missed and listed.
      - react bench (rows boost_speedup, figure speedup_least_pct); ``make compare``; ``make compare_macro`` (doc/compare.rst)
    * - U2
      - The freeze captured the latch split but not the bitlines: the wordline fell 106 to 157 ps after the trigger and the bitlines swung up to 985 mV at tt.

@@ -364,6 +364,8 @@ def report(records, stamp, areas, react, failures, jobs):
         "",
     ]
 
+    lines += ["The macro read with the plain slice in every position against the boosted slices, same timer,",
+              "is in doc/compare_macro.rst (``make compare_macro``).", ""]
     lines += ["Offset and area", "---------------", ""]
     boost, plain = areas["boost"], areas["plain"]
     rows = [

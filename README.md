@@ -4,9 +4,10 @@ Tavis is a 16-word by 16-bit true dual-port register file for SKY130 with the 1.
 The datasheet is doc/datasheet.rst.
 Two independent ports, each with its own clock, read and write an array of 8 rows by 32
 columns of 8T cells. Each port reads through a latch sense amplifier whose tail a
-cap_mim_m3_1 capacitor pulls below ground just after sense enable. At the macro's own
-latch-node split the boost makes the latch about a tenth faster at the slow corner, for about
-a sixth more read energy (doc/compare.rst). The macro is hand-written SPICE on the kit's devices, with
+cap_mim_m3_1 capacitor pulls below ground just after sense enable. The boost does not pay in
+this macro: at the macro's own latch-node split it makes the latch alone 6.8 % faster at the
+slow corner, but the macro reads about 20 ps slower with it than with plain slices and a read
+costs 43 % more (doc/compare_macro.rst). The macro is hand-written SPICE on the kit's devices, with
 synthesised port registers simulated as the kit's standard-cell transistors.
 
 ```
