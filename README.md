@@ -94,38 +94,38 @@ extracted slices), against the access budget of the second cut:
 
 ### Energy by block type
 
-A lone port A read at tt (energy run, schematic slices), against the share of the energy budget
-that each block type carries. The sense amplifier's own shares come from the sweep run's energy
-deck in doc/tail_sweep.rst. The extracted slices add about 1.3 pJ to the macro's 5.26 pJ,
-which gives the 6.55 pJ of the CI run.
+A lone port A read at tt, by block type, with the schematic slices (`make energy`, started
+2026-12-26 00:29 UTC) and with the extracted slices of a read run (`make energy_nets`, started
+00:34 UTC, on the slice netlists of a read run of 00:24 UTC, before the plate's restore PMOS
+went from 0.42 to 1 um), against the third cut's budget:
 
-| block type | nets in the budget | budget (pJ) | measured (pJ) |
-|---|---|---|---|
-| registers | clocked on a read | 0.2 | 0.318 |
-| timer | CLKI and replica path, PCH_N, SEL_N, SAE | 1.08 | 1.656 |
-| row decoder | wordline, dummy wordline, predecode | 0.5 | 0.720 |
-| slices | latch nodes, boost capacitors, bitlines, tails and chains | 1.27 | 2.008 |
-| output latches | Q and set-reset nodes | 0.6 | 0.541 |
-| whole macro | | 3.65 | 5.259 |
+| block type | nets in the budget | budget (pJ) | schematic slices (pJ) | extracted slices (pJ) |
+|---|---|---|---|---|
+| registers | clocked on a read | 0.2 | 0.319 | 0.320 |
+| timer | CLKI and replica path, PCH_N, SEL_N, SAE | 1.12 | 1.884 | 2.375 |
+| row decoder | wordline, dummy wordline, predecode, freeze | 0.7 | 1.003 | 1.005 |
+| slices | latch nodes, boost plates and chains, bitlines, tails | 1.3 | 2.774 | 4.876 |
+| output latches | Q and set-reset nodes | 0.45 | 0.545 | 0.548 |
+| whole macro | | 3.77 | 6.542 | 9.144 |
 
-The bitlines are the largest miss. The cell empties its bitline at about 5 mV/ps at tt and
-the wordline is off about 180 ps after it opens, so all 32 bitlines of the row fall about 1 V
-in place of the planned 250 mV. doc/design_failures.rst has the three attempts.
+The boost (plate, chain and the capacitor's share of the tails) is the largest share, about
+2.6 pJ of the extracted 9.14 pJ, and the drawn slices add 2.6 pJ over the schematic macro. The
+net-by-net table and the lower bound of this topology, 8.3 pJ at its present sizes and about
+5.2 pJ without the boost, are in doc/design_failures.rst ("Read energy, fourth attempt"), so
+4 pJ needs a change of topology. The energy row stays pending with its four attempts.
 
-A lone write in the same run, every bit flipping, costs 4.566 pJ on port A and 4.542 pJ on
-port B (schematic slices): registers 0.950, timer 0.983, row decoder 0.807, slices 1.368 (the
-precharge that restores the written bitlines), write drivers 0.044 and cell array 0.412 pJ on
-port A. No limit applies to writes.
-
-### Drawn slice
+### Drawn slices
 
 ![slice](doc/tavis_slice.png)
 
-The column slice (precharge of two columns, the 2:1 mux and the boosted sense amplifier) is
-9.2 by 22.8 um, 209.76 um2 (LVS figure of the CI run), drawn by layout/tavis_slice.tcl with the
-kit's Magic device generators (`make layout`, picture by `make picture`). The plain reference is
-the same drawing without the capacitor and its chain. doc/tavis_slice.rst has the floor plan,
-ports and latch-node figures.
+Each port has its own drawing of the column slice (precharge of two columns, the 2:1 mux and
+the boosted sense amplifier), made by layout/tavis_slice.tcl with the kit's Magic device
+generators (`make layout`, pictures by `make picture`): tavis_slice for port A on the outer
+bitline tracks and tavis_slice_b for port B on the inner ones (doc/tavis_slice_b.png). Both are
+9.2 um wide and 268.56 um2 by the LVS figure of signoff, which counts the wells 0.2 um past
+each side; the plain reference is 188.40 um2. Two-slice arrays of each are signed off for DRC
+at the seam, and each slice has a LEF. doc/tavis_slice.rst has the floor plan, the ports and
+the couplings of every aggressor to the two lines of each pair.
 
 ### Planted faults
 
@@ -242,7 +242,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | folder | contents |
 |---|---|
 | spice/ | one block a file; tavis_array, tavis_port and tavis are written by scripts/gen_array.py and scripts/gen_macro.py |
-| layout/ | tavis_slice.tcl, the Magic script that draws the boosted and the plain slice |
+| layout/ | tavis_slice.tcl, the Magic script that draws port A's, port B's and the plain slice and the two-slice arrays, with their LEF |
 | rtl/ | tavis_ctrl.sv, the port registers, and tavis_model.sv, the real-number model |
 | flow/ | the OpenROAD flow script, design configuration and constraints of tavis_ctrl |
 | benches/ | ngspice decks; benches/stim holds stimulus written by scripts/gen_stimulus.py, benches/model the model's block decks, benches/logic the logic testbenches |
