@@ -16,11 +16,12 @@ The two ported slices differ only in the entry from the array tracks. Each slice
 written as a two-slice array (``tavis_slice_x2``, ``tavis_slice_b_x2``), so that DRC sees the
 seam.
 
-Every slice is 9.2 um wide, the pitch of two cells. The boosted slices are 28.075 um tall and
-the plain one 19.625 um. The LVS figure of ``signoff run`` on the three slice configurations
-(2026-12-25, runs ending 23:27 to 23:30 UTC) is 269.52 um2 for either boosted slice and
-188.40 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while the LEF outline
-keeps the 9.2 um pitch.
+Every slice is 9.2 um wide, the pitch of two cells. With the lean chain the boosted slices are
+27.975 um tall (LEF outline) and the plain one 19.625 um. The LVS figure of ``signoff run`` on
+the slice configurations (2026-12-26, runs ending about 00:45 UTC, after the restore PMOS went
+to 1 um) is 268.56 um2 for either boosted slice, 525.93 um2 for either two-slice array and
+188.40 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while
+the LEF outline keeps the 9.2 um pitch.
 
 Floor plan
 ----------
@@ -64,7 +65,8 @@ the routing follows it. A resize changes that line and the matching line of the 
 The bitline precharge has no equaliser (``bitline_equaliser`` 0, as the schematic); set to 1 it
 draws the three-finger precharge with the equaliser, which the schematic no longer has.
 ``cross_offset`` and ``pch_offset`` place the latch-node crossing and the PCH_N drop. DRC and LVS
-were run with the sizes of the schematics in this commit. The drawing before this one, with the
+were run with the sizes of the schematics in this commit: the lean one-shot chain (XI1N 0.6,
+XI2P 1.2, XI3PA 0.6, XI3PB 1, XI3NA and XI3NB 1.2 um, delay branch at 0.15 um channels). The drawing before this one, with the
 bitline equalisers and without the crossing, was also checked in a scratch copy with the chain
 at i1n_w 1.5, i2p_w 3, i3pb_w 1, i3na_w 3, i3nb_w 3 and delay_l 0.3 um (both ported slices and
 their arrays passed, and the boosted slice measured 303.12 um2). That check has not been

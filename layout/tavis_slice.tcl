@@ -1,7 +1,7 @@
 # SIZES
 # Widths and lengths in um. The routing follows them, so a resize is a change of one line here
 # and of the matching line in the schematic.
-set size(pair_w) 1          ;# input pair, each of four fingers
+set size(pair_w) 1.5        ;# input pair, each of four fingers
 set size(pair_l) 0.5
 set size(pmos_w) 1          ;# PMOS pair
 set size(pmos_l) 0.15
