@@ -239,6 +239,25 @@ SNB alone by roughly 0.4 fF x 1.8 V over the node, a systematic offset of tens o
   (latch_cap bench, ``signoff sim signoff/tavis_slice.toml latch_cap --corner tt``,
   2026-12-25, extracted).
 
+Drawing shorted by the wider input pair
+---------------------------------------
+
+With the input pair at 1.5 um a finger the drawing of the slice failed KLayout li.3 and ct.2
+near y = -12.575 um and Magic nwell.1 at the side edges, and LVS found VDD and VSS shorted
+(``signoff run signoff/tavis_slice.toml -j 2``, 2026-12-26, before the fix).
+
+- Cause: the input pair hung from the VDD rail below the PMOS pair at a fixed 2.7 um, so the
+  wider fingers pushed the upper route and the VSS shield above them into that rail, and the
+  shield's tap strip met the rail's.
+- Fix: the pair now stands 1.7 um plus its finger width below that rail, so the shield keeps
+  its gap and everything from the pair down moves by the added width. The three slice
+  configurations pass (runs ending 01:42 to 01:52 UTC, 2026-12-26, extracted).
+- Still open: port A's latch nodes are 17.15 fF (SN) and 16.72 fF (SNB), 2.59 % apart, against
+  the 2 % aim of latch_node_match (1.98 % with 1 um fingers); port B's are 0.76 % apart. Both
+  slices moved about 0.13 fF towards SN. The end fingers' drains, which carry SN and face the
+  dummies, grew with the fingers, which we take as the likely cause; it has not been
+  isolated.
+
 Latch-node split below the aim on the extracted slice
 -----------------------------------------------------
 

@@ -374,7 +374,7 @@ proc draw_slice {cell boosted port} {
     # Fingers A B B A with a dummy at each end. A fingers take their gate from above, B
     # fingers from below. The upper route sees a VSS shield at the same gap as the lower
     # route sees the VSS rail.
-    set yn [expr {$yv3 - 2.7}]
+    set yn [expr {$yv3 - 1.7 - $size(pair_w)}]
     set fw [expr {0.58 + $size(pair_l)}]
     set pitch [expr {$fw + 0.27}]
     set x0 [expr {$xc - 3 * $pitch + 0.135}]
