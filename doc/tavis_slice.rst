@@ -16,11 +16,13 @@ The two ported slices differ only in the entry from the array tracks. Each slice
 written as a two-slice array (``tavis_slice_x2``, ``tavis_slice_b_x2``), so that DRC sees the
 seam.
 
-Every slice is 9.2 um wide, the pitch of two cells. The boosted slices are 28.075 um tall and
-the plain one 19.625 um. The LVS figure of ``signoff run`` on the three slice configurations
-(2026-12-25, runs ending 23:27 to 23:30 UTC) is 269.52 um2 for either boosted slice and
-188.40 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while the LEF outline
-keeps the 9.2 um pitch.
+Every slice is 9.2 um wide, the pitch of two cells. With the input pair at 1.5 um a finger the
+boosted slices are 28.475 um tall (LEF outline) and the plain one 20.125 um, 0.5 um more than
+with 1 um fingers, since everything from the input pair down moves by the added width. The LVS
+figure of ``signoff run`` on the slice configurations (2026-12-26, runs ending 01:42 to
+01:52 UTC) is 273.36 um2 for either boosted slice, 535.33 um2 for either two-slice array and
+193.20 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while
+the LEF outline keeps the 9.2 um pitch.
 
 Floor plan
 ----------
@@ -64,7 +66,8 @@ the routing follows it. A resize changes that line and the matching line of the 
 The bitline precharge has no equaliser (``bitline_equaliser`` 0, as the schematic); set to 1 it
 draws the three-finger precharge with the equaliser, which the schematic no longer has.
 ``cross_offset`` and ``pch_offset`` place the latch-node crossing and the PCH_N drop. DRC and LVS
-were run with the sizes of the schematics in this commit. The drawing before this one, with the
+were run with the sizes of the schematics in this commit: the lean one-shot chain (XI1N 0.6,
+XI2P 1.2, XI3PA 0.6, XI3PB 1, XI3NA and XI3NB 1.2 um, delay branch at 0.15 um channels). The drawing before this one, with the
 bitline equalisers and without the crossing, was also checked in a scratch copy with the chain
 at i1n_w 1.5, i2p_w 3, i3pb_w 1, i3na_w 3, i3nb_w 3 and delay_l 0.3 um (both ported slices and
 their arrays passed, and the boosted slice measured 303.12 um2). That check has not been
@@ -133,7 +136,10 @@ off device differ (0.017 against 0.024 fF, from the same deck with the wiring ca
 out). The wiring alone gives 0.02 to 0.025 fF more from BL0 to SN than from BLB0 to SNB, and
 0.012 to 0.014 fF less from BL1 to SN than from BLB1 to SNB, on both slices.
 
-The latch nodes hold 15.05 fF (SN) and 14.76 fF (SNB) on port A's slice, 1.98 % apart, and
-14.98 and 15.00 fF on port B's, -0.07 % apart, against the 2 % aim of latch_node_match. PCH_N on
+The latch nodes hold 17.15 fF (SN) and 16.72 fF (SNB) on port A's slice, 2.59 % apart, and
+17.08 and 16.95 fF on port B's, 0.76 % apart, against the 2 % aim of latch_node_match
+(latch_cap bench of ``signoff run`` at tt, 2026-12-26, runs ending 01:42 and 01:48 UTC,
+extracted). With 1 um fingers they were 15.05 and 14.76 fF (1.98 %) and 14.98 and 15.00 fF
+(-0.07 %). PCH_N on
 port B's slice and the bitline-to-latch-node pairs on both are still outside the 0.02 fF aim;
 see "Latch nodes unequal on the redrawn slice" in the design failures.

@@ -1,7 +1,7 @@
 # SIZES
 # Widths and lengths in um. The routing follows them, so a resize is a change of one line here
 # and of the matching line in the schematic.
-set size(pair_w) 1          ;# input pair, each of four fingers
+set size(pair_w) 1.5        ;# input pair, each of four fingers
 set size(pair_l) 0.5
 set size(pmos_w) 1          ;# PMOS pair
 set size(pmos_l) 0.15
@@ -374,7 +374,7 @@ proc draw_slice {cell boosted port} {
     # Fingers A B B A with a dummy at each end. A fingers take their gate from above, B
     # fingers from below. The upper route sees a VSS shield at the same gap as the lower
     # route sees the VSS rail.
-    set yn [expr {$yv3 - 2.7}]
+    set yn [expr {$yv3 - 1.7 - $size(pair_w)}]
     set fw [expr {0.58 + $size(pair_l)}]
     set pitch [expr {$fw + 0.27}]
     set x0 [expr {$xc - 3 * $pitch + 0.135}]
