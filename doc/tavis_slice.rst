@@ -16,12 +16,11 @@ The two ported slices differ only in the entry from the array tracks. Each slice
 written as a two-slice array (``tavis_slice_x2``, ``tavis_slice_b_x2``), so that DRC sees the
 seam.
 
-Every slice is 9.2 um wide, the pitch of two cells. With the input pair at 1.5 um a finger the
-boosted slices are 28.475 um tall (LEF outline) and the plain one 20.125 um, 0.5 um more than
-with 1 um fingers, since everything from the input pair down moves by the added width. The LVS
-figure of ``signoff run`` on the slice configurations (2026-12-26, runs ending 01:42 to
-01:52 UTC) is 273.36 um2 for either boosted slice, 535.33 um2 for either two-slice array and
-193.20 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while
+Every slice is 9.2 um wide, the pitch of two cells. With the lean chain the boosted slices are
+27.975 um tall (LEF outline) and the plain one 19.625 um. The LVS figure of ``signoff run`` on
+the slice configurations (2026-12-26, runs ending about 00:45 UTC, after the restore PMOS went
+to 1 um) is 268.56 um2 for either boosted slice, 525.93 um2 for either two-slice array and
+188.40 um2 for the plain one; it counts the wells, which run 0.2 um past each side edge, while
 the LEF outline keeps the 9.2 um pitch.
 
 Floor plan
@@ -136,10 +135,7 @@ off device differ (0.017 against 0.024 fF, from the same deck with the wiring ca
 out). The wiring alone gives 0.02 to 0.025 fF more from BL0 to SN than from BLB0 to SNB, and
 0.012 to 0.014 fF less from BL1 to SN than from BLB1 to SNB, on both slices.
 
-The latch nodes hold 17.15 fF (SN) and 16.72 fF (SNB) on port A's slice, 2.59 % apart, and
-17.08 and 16.95 fF on port B's, 0.76 % apart, against the 2 % aim of latch_node_match
-(latch_cap bench of ``signoff run`` at tt, 2026-12-26, runs ending 01:42 and 01:48 UTC,
-extracted). With 1 um fingers they were 15.05 and 14.76 fF (1.98 %) and 14.98 and 15.00 fF
-(-0.07 %). PCH_N on
+The latch nodes hold 15.05 fF (SN) and 14.76 fF (SNB) on port A's slice, 1.98 % apart, and
+14.98 and 15.00 fF on port B's, -0.07 % apart, against the 2 % aim of latch_node_match. PCH_N on
 port B's slice and the bitline-to-latch-node pairs on both are still outside the 0.02 fF aim;
 see "Latch nodes unequal on the redrawn slice" in the design failures.

@@ -104,10 +104,12 @@ def test_bitline_skew_is_found_with_its_sign(tmp_path):
 
 def test_input_pair_skew_is_found_with_its_sign(tmp_path):
     # The SN-side fingers pull harder, so BL0 must start higher. The mux is off before SAE, so the
-    # latch nodes hold the whole bitline split and the skew reads close to its own size.
+    # latch nodes hold the whole bitline split and the skew reads close to its own size. The
+    # window is the skew's 15 mV within 10 %, three mV wide as before, centred on the known
+    # answer rather than on the 14.0 mV that the 1 um2 pair once read (15.6 mV with 1.5 um2).
     result = run_search(tmp_path, latch=SKEWED_LATCH, params=[("gate_skew", "15m")])
     offset = offset_of(result)
-    assert 12.0 < offset < 15.5
+    assert 13.5 < offset < 16.5
 
 
 def test_design_latch_without_mismatch_is_centred(tmp_path):
