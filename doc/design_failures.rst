@@ -1230,6 +1230,24 @@ the 8 mV limit. Longer pairs were tried in both amplifiers, with the same seeds:
   With the lean boost the sigma is 7.35 mV over 40 seeds and 8.05 mV over 200 (same command,
   23:42 and 23:45 UTC).
 
+Offset over its limit on the drawn slice
+----------------------------------------
+
+The clean-clone CI run at commit fbeaf87 (2026-12-26, started 00:59 UTC) found offset_sigma at
+8.36 mV over its 40 seeds of the extracted slice, against 8 mV, with a mean of -6.05 mV. An
+earlier run of the same bench on the drawing before the restore PMOS went to 1 um had given
+7.16 mV. The seeds are the same, but every change of the drawing reorders the extracted devices
+and so hands the mismatch draws to other devices, so two such runs are two samples of the same
+spread, and the 200-seed figure of 8.05 mV on the schematic says where that spread lies.
+
+- Cause: the 1 um2 input pair on floating bitlines. Between precharge release and SAE the tail
+  still charges through the pair, and its mismatch pulls the floating latch nodes apart, so the
+  floating-bitline bench reads about a millivolt more than the stiffly driven one did.
+- Fix: the input pair at 1.5 um a finger (1.5 um2 a side), in both latches and in the drawing.
+  Over 40 seeds at tt the offset is 5.17 mV on the schematic and 4.98 mV on the extracted slice,
+  mean -7.88 mV (``signoff sim signoff/tavis.toml offset --samples 40``, 2026-12-26 01:53 UTC).
+  The latch nodes grow to about 17 fF, which the energy and the latch-node split pay for.
+
 Select sized without its drawn line
 -----------------------------------
 
