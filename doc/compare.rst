@@ -4,7 +4,9 @@ Boosted and plain sense amplifier
 The boosted amplifier is compared with the same latch and tail switch without the coupling
 capacitor and its chain (tavis_slice_plain). Both slices are drawn by ``layout/tavis_slice.tcl``
 and extracted by signoff. Every figure on this page comes from the extracted slices in the run
-of ``make compare`` at 2026-12-26 00:44 UTC, unless a row names another run.
+of ``make compare`` at 2026-12-26 00:44 UTC, unless a row names another run. That run had the
+input pair at 1 um a finger, before it went to 1.5 um for the offset, and has not been repeated
+since.
 
 How the comparison runs
 -----------------------

@@ -14,7 +14,9 @@ lighter SAE load is counted.
 extracts it (``signoff extract``), swaps it into every slice instance of the same deck and runs
 that deck in ngspice, then measures both raw files with the read bench's own post-processing.
 
-Run of 2026-12-26, started 00:44 UTC, extracted slices in the schematic macro:
+Run of 2026-12-26, started 00:44 UTC, extracted slices in the schematic macro. It ran with the
+input pair at 1 um a finger, before the pair went to 1.5 um for the offset (doc/design_failures.rst,
+"Offset over its limit on the drawn slice"), and has not been repeated since:
 
 .. list-table::
    :header-rows: 1

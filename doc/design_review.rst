@@ -187,7 +187,7 @@ Each case names the bench or run that exercises it.
    * - U4
      - Regeneration limited by the minimum 0.42/0.3 PMOS pair.
      - medium
-     - 1/0.15 pair in both latches. Offset over 200 seeds on the schematic with floating bitlines is 8.05 mV, and neither 1/0.3 (8.28 mV) nor 0.42/0.3 (8.41 mV) does better, so no pair gives the plan's margin (listed). The row's 40 seeds on the extracted slice give 7.16 mV.
+     - 1/0.15 pair in both latches. With the 1 um2 input pair the offset over 200 seeds on the schematic with floating bitlines was 8.05 mV, and neither 1/0.3 (8.28 mV) nor 0.42/0.3 (8.41 mV) did better; the CI run at fbeaf87 then missed the row at 8.36 mV. The input pair went to 1.5 um a finger, which gives 4.98 mV over the row's 40 seeds on the extracted slice (2026-12-26 01:53 UTC). The 200-seed figure of this pair has not been run.
      - offset bench (row offset_sigma); ``signoff sim signoff/tavis.toml offset --samples 200 --schematic``
    * - U5
      - The stretch row timed each slice from its own SAE and measured at 40 mV only.
@@ -207,7 +207,7 @@ Each case names the bench or run that exercises it.
    * - U8
      - Precharge release put 7 to 13 mV of systematic error on the bitline pairs, and the offset bench drove the bitlines from stiff sources.
      - high
-     - Each column's precharge and mux under its own column, SN and SNB crossing once as a metal 3 pair, PCH_N to the latch-node precharge on metal 4. Every aggressor but PCH_N on port B (0.048 fF) and the bitlines themselves (0.012 to 0.066 fF) is within 0.02 fF on both slices (listed). The offset bench floats the bitlines through precharge release and puts the split on with a charge pulse: sigma 7.16 mV and mean -4.37 mV over 40 seeds on the extracted slice, against the 0.5 mV aim for the mean (listed).
+     - Each column's precharge and mux under its own column, SN and SNB crossing once as a metal 3 pair, PCH_N to the latch-node precharge on metal 4. Every aggressor but PCH_N on port B (0.048 fF) and the bitlines themselves (0.012 to 0.066 fF) is within 0.02 fF on both slices (listed). The offset bench floats the bitlines through precharge release and puts the split on with a charge pulse: sigma 4.98 mV and mean -7.88 mV over 40 seeds on the extracted slice with the 1.5 um input pair, against the 0.5 mV aim for the mean (listed).
      - latch_cap and inner_coupling benches of both slice configurations; offset bench
    * - U9
      - No usable LEF: labels were not ports and no configuration listed a LEF.

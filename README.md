@@ -5,9 +5,9 @@ The datasheet is doc/datasheet.rst.
 Two independent ports, each with its own clock, read and write an array of 8 rows by 32
 columns of 8T cells. Each port reads through a latch sense amplifier whose tail a
 cap_mim_m3_1 capacitor pulls below ground just after sense enable. The boost does not pay in
-this macro: at the macro's own latch-node split it makes the latch alone 6.8 % faster at the
-slow corner, but the macro reads about 20 ps slower with it than with plain slices and a read
-costs 43 % more (doc/compare_macro.rst). The macro is hand-written SPICE on the kit's devices, with
+this macro: at the macro's own latch-node split it makes the latch alone about 7 % faster at
+the slow corner, but the macro read about 20 ps slower with it than with plain slices and a
+read cost 43 % more (doc/compare_macro.rst, a run with the earlier 1 um input pair). The macro is hand-written SPICE on the kit's devices, with
 synthesised port registers simulated as the kit's standard-cell transistors.
 
 ```
@@ -97,7 +97,8 @@ extracted slices), against the access budget of the second cut:
 A lone port A read at tt, by block type, with the schematic slices (`make energy`, started
 2026-12-26 00:29 UTC) and with the extracted slices of a read run (`make energy_nets`, started
 00:34 UTC, on the slice netlists of a read run of 00:24 UTC, before the plate's restore PMOS
-went from 0.42 to 1 um), against the third cut's budget:
+went from 0.42 to 1 um and the input pair from 1 to 1.5 um a finger), against the third cut's
+budget:
 
 | block type | nets in the budget | budget (pJ) | schematic slices (pJ) | extracted slices (pJ) |
 |---|---|---|---|---|
@@ -122,8 +123,9 @@ Each port has its own drawing of the column slice (precharge of two columns, the
 the boosted sense amplifier), made by layout/tavis_slice.tcl with the kit's Magic device
 generators (`make layout`, pictures by `make picture`): tavis_slice for port A on the outer
 bitline tracks and tavis_slice_b for port B on the inner ones (doc/tavis_slice_b.png). Both are
-9.2 um wide and 268.56 um2 by the LVS figure of signoff, which counts the wells 0.2 um past
-each side; the plain reference is 188.40 um2. Two-slice arrays of each are signed off for DRC
+9.2 by 28.475 um (LEF outline) and 273.36 um2 by the LVS figure of signoff, which counts the
+wells 0.2 um past each side; the plain reference is 193.20 um2 (slice runs of 2026-12-26
+ending 01:42 to 01:52 UTC). Two-slice arrays of each are signed off for DRC
 at the seam, and each slice has a LEF. doc/tavis_slice.rst has the floor plan, the ports and
 the couplings of every aggressor to the two lines of each pair.
 
