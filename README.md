@@ -26,71 +26,74 @@ Bit i of word w is stored in row w >> 1, column 2i + (w & 1).
 
 ## Results
 
-The column slice is drawn and extracted; every other block is simulated from its schematic
-with estimated wire loads, and the port registers as kit transistors. Only the model_access row
-involves the real-number model, which it holds against the transistors. Each figure names the
-run that made it:
+Both ports' column slices are drawn and extracted; every other block is simulated from its
+schematic with estimated wire loads, and the port registers as kit transistors. Only the
+model_access row involves the real-number model, which it holds against the transistors. Each
+figure names the run that made it:
 
-- *CI run*: `.ci/run` on a clean clone at commit f124f0a with an empty HOME on 2026-12-25,
-  whose `make test` ran the three configurations at once: `signoff run signoff/tavis.toml -j 4`
+- *CI run*: `.ci/run` on a clean clone at commit 4c5e906 with an empty HOME on 2026-12-26,
+  whose `make test` ran the four configurations at once: `signoff run signoff/tavis.toml -j 4`
   at every corner of each row (tt; ss_cold 1.62 V -40 C; ff_hot 1.98 V 125 C; sf_cold 1.62 V
-  -40 C; fs_hot 1.62 V 125 C), `signoff run signoff/tavis_slice.toml` and
-  `signoff run signoff/tavis_slice_plain.toml`.
-- *energy run*: `make energy` at tt on 2026-12-25 (started 16:04 UTC), a copy of the read deck
-  with lone writes added and a zero-volt meter on each block type, schematic slices.
-- *sweep run* and *crossings run*: `make tail_sweep` (doc/tail_sweep.rst) and `make crossings`
-  (doc/crossings.rst).
+  -40 C; fs_hot 1.62 V 125 C), and `signoff run` of signoff/tavis_slice.toml (port A's slice),
+  signoff/tavis_slice_b.toml (port B's slice) and signoff/tavis_slice_plain.toml.
+- *energy run*: `make energy` and `make energy_nets` at tt (doc/design_failures.rst, "Read
+  energy, fourth attempt").
+- *sweep runs*: `make boost_sweep` and `make boost_lean` (doc/tail_sweep.rst), schematic.
+- *compare runs*: `make compare` and `make compare_macro` (doc/compare.rst,
+  doc/compare_macro.rst), extracted slices.
 
-In the macro benches the 32 slices are the extracted slice; "schematic" in the table means
-that the rest of the macro is.
+In the macro benches port A's 16 slices are the extracted tavis_slice and port B's the
+extracted tavis_slice_b; "schematic" in the table means that the rest of the macro is.
 
 | row | limit | figure (worst corner) | netlist, run | status |
 |---|---|---|---|---|
-| access_a, read access port A | at most 3.5 ns, every corner | 2.660 ns (ss_cold); tt 1.741 ns | extracted slices in the schematic macro, CI run, read bench | met |
-| access_b, read access port B | at most 3.5 ns, every corner | 2.661 ns (ss_cold); tt 1.747 ns | as access_a | met |
-| split, bitline split at SAE | at least 60 mV, every corner | 458.8 mV (fs_hot) | as access_a | met |
-| latch-node split at SAE (design aim 100 to 250 mV) | printed | 106.7 to 223.2 mV over all reads and corners; least 119.7 (tt), 125.6 (ss_cold), 106.7 (ff_hot), 113.1 (sf_cold), 112.5 (fs_hot) | as access_a | inside the aim at every corner |
-| bitline split at SAE, largest (design aim at most 350 mV at tt) | printed | 984.6 mV at tt | as access_a | above the aim; see energy |
-| energy_a, energy per read, port A alone | at most 4 pJ at tt | 6.553 pJ | as access_a | missed after three recorded attempts, pending |
-| energy_b, energy per read, port B alone | at most 4 pJ at tt | 6.559 pJ | as access_a | missed after three recorded attempts, pending |
+| access_a, read access port A | at most 3.5 ns, every corner | 2.705 ns (ss_cold); tt 1.734 ns | extracted slices in the schematic macro, CI run, read bench | met |
+| access_b, read access port B | at most 3.5 ns, every corner | 2.700 ns (ss_cold); tt 1.737 ns | as access_a | met |
+| split, bitline split at SAE | at least 60 mV, every corner | 395.1 mV (fs_hot) | as access_a | met |
+| latch-node split at SAE (design aim: six offset sigmas plus the mean, about 60 mV, at most 200 mV) | printed | least 72.9 (tt), 73.4 (ss_cold), 83.0 (ff_hot), 36.4 (sf_cold), 88.1 (fs_hot); largest 150.1 mV | as access_a | under the aim at sf_cold, listed in signoff/pending |
+| bitline split at SAE, largest (design aim at most 350 mV at tt) | printed | 727.6 mV at tt | as access_a | above the aim, listed |
+| freeze, trigger to wordline down and to mux off (design aim 40 ps) | printed | 80.9 and 70.5 ps at tt, 121.6 and 114.9 ps at ss_cold | as access_a | above the aim, listed |
+| energy_a, energy per read, port A alone | at most 4 pJ at tt | 8.887 pJ | as access_a | missed after four recorded attempts, pending with its lower bound |
+| energy_b, energy per read, port B alone | at most 4 pJ at tt | 8.872 pJ | as access_a | as energy_a |
 | checkerboard, checkerboard on both ports | 0 bit errors, every corner | 0 at all five corners | as access_a, pattern bench | met |
 | checkerboard_inverse (own row) | 0 bit errors, every corner | 0 at all five corners | as access_a, pattern_inverse bench | met |
-| highest unselected wordline | printed | 0.024 V (ff_hot) | as access_a, pattern bench | printed |
+| highest unselected wordline | printed | 0.021 V (ff_hot) | as access_a, pattern bench | printed |
 | traffic_tt, mixed traffic at 100 MHz | 0 bit errors at tt | 0 | as access_a, traffic bench | met |
-| offset_sigma, sense offset | sigma at most 8 mV, 40 samples at tt | 7.640 mV (mean 3.62 mV); over 200 seeds 6.46 mV extracted and 7.24 mV on the schematic (`signoff sim signoff/tavis.toml offset --samples 200`, 2026-12-25) | extracted slice, CI run, offset bench | met |
-| offset_sigma_plain (own row), plain reference | sigma at most 8 mV, 40 samples at tt | 6.599 mV (mean -0.65 mV) | extracted plain slice, CI run of signoff/tavis_slice_plain.toml | met |
-| tail_min, latch tail minimum | no lower than -0.35 V at 1.62 and 1.98 V, every corner | -0.0783 V (tt, 1.98 V) | extracted slice with the other 15 drawn slices on SAE, CI run, tail bench | met |
-| tail_min of the slice configuration | as tail_min | -0.0750 V (tt, 1.98 V) | extracted slices with bench loads, CI run of signoff/tavis_slice.toml | met |
-| slice DRC, LVS, extraction | zero errors, match | pass for both slices | CI run, both slice configurations | met |
-| latch_node_match (own stretch row) | within 2 % | SN 12.33 fF, SNB 12.43 fF, -0.85 % at tt | extracted slice, CI run, latch_cap bench | met |
+| offset_sigma, sense offset | sigma at most 8 mV, 40 samples at tt | 4.98 mV (mean -7.88 mV) | extracted slice with floating bitlines, CI run, offset bench | met |
+| offset_sigma_plain (own row), plain reference | sigma at most 8 mV, 40 samples at tt | 6.22 mV (mean -9.68 mV) | extracted plain slice, CI run of signoff/tavis_slice_plain.toml | met |
+| tail_min, latch tail minimum | no lower than -0.35 V at 1.62 and 1.98 V, every corner | -0.0515 V (sf_cold, 1.98 V) | extracted slice with the other 15 drawn slices on SAE, CI run, tail bench | met |
+| tail_min of port A's slice configuration | as tail_min | -0.0494 V (sf_cold, 1.98 V) | extracted slices with bench loads, CI run of signoff/tavis_slice.toml | met |
+| tail_min_b (own row), port B's slice | as tail_min | -0.0497 V (sf_cold, 1.98 V) | as above, CI run of signoff/tavis_slice_b.toml | met |
+| slice DRC (with the two-slice arrays), LVS, extraction, LEF | zero errors, match | pass for port A's, port B's and the plain slice | CI run, the three slice configurations | met |
+| latch_node_match (own stretch row) | within 2 % | port A SN 17.15 fF, SNB 16.72 fF, 2.59 %; port B 0.76 % | extracted slices, CI run, latch_cap benches | port A misses the 2 % aim (stretch, printed), listed |
 | read_margin, cell read noise margin | at least 120 mV in each of 20 samples, every corner | 281.9 mV (sf_cold, sample 18) | cell schematic, CI run, rnm bench | met |
-| boost_speedup (stretch) | at least 20 % at ss_cold, 40 mV | 3.7 % (boosted 405.0 ps, plain 420.7 ps), second of two reads | both slices extracted, CI run, react bench | missed, printed, and listed in signoff/pending as an own row (doc/compare.rst, doc/design_failures.rst) |
-| model_access, model against the transistor macro | at most 10 %, every corner | 3.97 % (sf_cold); tt 2.17 % | model in Icarus against one read of both ports on the macro with extracted slices, CI run, model bench | met |
+| boost_speedup (stretch) | at least 20 % at ss_cold, 40 mV | 13.0 % (boosted 369.7 ps, plain 425.1 ps); 5.3 % at 83 mV, the least latch-node split before the input pair went to 1.5 um (73.4 mV in this run) | both slices extracted on one SAE net, second of two reads, CI run, react bench | missed, printed and listed |
+| model_access, model against the transistor macro | at most 10 %, every corner | 2.52 % (sf_cold); tt 1.14 % | model in Icarus against one read of both ports on the macro with extracted slices, CI run, model bench | met |
 | logic_bench, self-checking testbench | 0 failures | 0 | model and tavis_ctrl RTL in Icarus, CI run, logic bench | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | as logic_bench | met |
-| flow_setup_slow, flow_setup_fast | no negative slack | 0.0125 ns slow, 0.638 ns fast | routed tavis_ctrl from the stock OpenROAD flow at 10 ns with a 5 % derate, timed with the kit's slow and fast Liberty and the route's own parasitics, CI run, flow bench | met |
+| flow_setup_slow, flow_setup_fast | no negative slack | 0.0125 ns slow, 0.6380 ns fast | routed tavis_ctrl from the stock OpenROAD flow at 10 ns with a 5 % derate, timed with the kit's slow and fast Liberty and the route's own parasitics, CI run, flow bench | met |
 | flow_hold_slow, flow_hold_fast | no negative slack | 0.5545 ns slow, 0.1195 ns fast | as flow_setup_slow | met |
 | flow_route | 0 detailed-route violations | 0 | as flow_setup_slow | met |
 
 Every row that misses or is not built yet stands, with its figure and reason, in
 signoff/pending, which CI prints. Only a run whose last line is SIGNOFF PASS is signed off; the
 CI run ended SIGNOFF OPEN for signoff/tavis.toml (everything that failed is on that list) and
-SIGNOFF PASS for both slice configurations.
+SIGNOFF PASS for the three slice configurations.
 
 ### Access by segment
 
 The slowest read at ss_cold, port A, cut at the 50 % point of each net (CI run, read bench,
-extracted slices), against the access budget of the second cut:
+extracted slices), against the third cut's access budget:
 
 | segment | budget (ns) | ss_cold (ns) |
 |---|---|---|
-| clock pin to CLKI | 0.18 | 0.164 |
-| CLKI to WLEN (replica register, predecode copy, margin) | 1.35 | 1.154 |
-| WLEN to wordline | 0.30 | 0.378 |
-| wordline to trigger (WLOFF_N falling) | 0.35 together | 0.067 |
-| trigger to SAE | | 0.254 |
-| SAE to Q | 0.55 | 0.644 |
-| clock to Q | 2.73 (2.93 with extracted wiring) | 2.660 |
+| clock pin to CLKI | 0.17 | 0.164 |
+| CLKI to WLEN (replica register, predecode copy, margin) | 1.15 | 1.162 |
+| WLEN to wordline | 0.35 | 0.387 |
+| wordline to trigger (WLOFF_N falling) | 0.30 together | 0.074 |
+| trigger to SAE | | 0.229 |
+| SAE to Q | 0.60 | 0.690 |
+| clock to Q | 2.57 (aim at most 2.8 with the extracted slices) | 2.705 |
 
 ### Energy by block type
 
