@@ -140,58 +140,58 @@ run again at every corner on that copy.
 | fault | entry, row | what it moves | state |
 |---|---|---|---|
 | cell pull-down at the access width (tests/faults/cell_pulldown_at_access_width.patch) | cell_pulldown_at_access_width, read_margin | the cell's read margin | caught in the CI run: the worst sample fell to 14.4 mV (ff_hot, schematic), 33 of 100 samples below 120 mV |
-| the same patch | cell_pulldown_at_access_width_model, model_access | the model's cell current (141.8 to 100.2 uA at tt) and split (166 to 142 mV) | listed miss: the model follows the patched cell, so its access error stays between 0.6 and 3.4 % over the corners |
-| coupling capacitor at four times its area, in the amplifier and the drawing script (tests/faults/coupling_capacitor_4x.patch) | coupling_capacitor_4x, tail_min | the tail minimum | listed miss: its worst tail minimum was -0.104 V (ss_cold, 1.98 V, extracted) against -0.070 V without it at that corner, above the -0.35 V limit |
-| the same patch | coupling_capacitor_4x_model, model_access | the model's tail dip (-0.026 to -0.080 V at tt) | listed miss: the model follows the patched slice, so its access error stays between 1.3 and 3.3 % over the corners |
+| the same patch | cell_pulldown_at_access_width_model, model_access | the model's cell current and split | listed miss: the model follows the patched cell through its block decks, so its access error stays between 0.25 and 2.37 % over the corners |
+| coupling capacitor at four times its area, in the amplifier and the drawing script (tests/faults/coupling_capacitor_4x.patch) | coupling_capacitor_4x, tail_min | the tail minimum | listed miss: its worst tail minimum was -0.0559 V (sf_cold, 1.98 V, extracted) against -0.0515 V without it, far above the -0.35 V limit |
+| the same patch | coupling_capacitor_4x_model, model_access | the model's tail dip | listed miss: the model's access error stays between 0.71 and 3.78 % at four corners; at ff_hot the model bench stopped, because the plate-edge measure found no fall through 90 % of the patched plate's swing |
 | MIM plates swapped in the slice layout (tests/faults/mim_plates_swapped.patch) | mim_plates_swapped, lvs of the slice | the slice's netlist | caught in the CI run of signoff/tavis_slice.toml |
 | write-enable register left out of reset (tests/faults/we_register_without_reset.patch) | we_register_without_reset, logic_reset | we_q of both ports after reset | caught in the CI run: 44 unknown outputs after reset |
 
-The model figures of the two circuit faults are from the fault runs of the CI run; the fault runs of the CI run print them at every corner. In the CI run the
-faults check of signoff/tavis.toml caught cell_pulldown_at_access_width and
-we_register_without_reset and found the other three to be the listed misses, and that of
-signoff/tavis_slice.toml caught mim_plates_swapped.
+All fault figures are from the fault runs of the CI run. Its faults check of
+signoff/tavis.toml caught cell_pulldown_at_access_width and we_register_without_reset and found
+the other three to be the listed misses, and that of signoff/tavis_slice.toml caught
+mim_plates_swapped.
 
 ### CI cost
 
-The CI run took 38 min 32 s of wall time for `make test` (2312 s) on 8 cores, and its `times`
-line gave 133 min 15 s of user and 3 min 50 s of system CPU time for everything it ran, 137 min
-in all against the 150 min allowed. Per bench, from the run folders (`scripts/bench_times.py`,
-printed at the end of `make test`): a deck run is one single-threaded ngspice process, so its
-wall time stands for its CPU time; the model and flow benches run two processes at a time and
-print their own CPU time, which is counted. Wall is the span from the first run's start to the
-last run's end.
+The CI run took 36 min 35 s of wall time, 2192 s of it for `make test`, on 8 cores, and its
+`times` line gave 134 min 54 s of user and 4 min 4 s of system CPU time for everything it ran,
+139 min in all against the 150 min allowed. The pattern benches take steps of up to 200 ps,
+which cut them by an eighth at tt (7.1 against 6.4 min, same bit errors) to make room for port
+B's slice configuration. Per bench, from the run folders (`scripts/bench_times.py`, printed at
+the end of `make test`): a deck run is one single-threaded ngspice process, so its wall time
+stands for its CPU time; the model and flow benches run two processes at a time and print
+their own CPU time, which is counted. Wall is the span from the first run's start to the last
+run's end.
 
 | configuration | bench | runs | CPU (min) | wall (min) |
 |---|---|---|---|---|
-| tavis | read | 5 | 16.1 | 5.9 |
-| tavis | pattern | 5 | 42.2 | 15.4 |
-| tavis | pattern_inverse | 5 | 42.8 | 16.0 |
-| tavis | traffic | 1 | 8.2 | 8.2 |
-| tavis | offset | 40 | 1.7 | 1.7 |
-| tavis | tail | 10 | 2.1 | 2.1 |
-| tavis | rnm | 100 | 0.6 | 0.7 |
-| tavis | react | 1 | 0.0 | 0.0 |
-| tavis | model | 5 | 4.4 | 1.7 |
+| tavis | read | 5 | 15.7 | 5.8 |
+| tavis | pattern | 5 | 38.7 | 13.7 |
+| tavis | pattern_inverse | 5 | 36.6 | 12.9 |
+| tavis | traffic | 1 | 8.4 | 8.4 |
+| tavis | offset | 40 | 3.9 | 4.0 |
+| tavis | tail | 10 | 3.2 | 2.3 |
+| tavis | rnm | 100 | 0.9 | 0.4 |
+| tavis | react | 1 | 0.3 | 0.3 |
+| tavis | model | 5 | 5.6 | 1.4 |
 | tavis | logic | 1 | 0.0 | 0.0 |
-| tavis | flow | 1 | 1.0 | 0.8 |
+| tavis | flow | 1 | 1.1 | 0.9 |
 | tavis | fault cell_pulldown_at_access_width, rnm | 100 | 1.6 | 0.8 |
-| tavis | fault cell_pulldown_at_access_width_model, model | 5 | 4.8 | 3.1 |
-| tavis | fault coupling_capacitor_4x, tail | 10 | 4.6 | 2.4 |
-| tavis | fault coupling_capacitor_4x_model, model | 5 | 4.8 | 3.3 |
+| tavis | fault cell_pulldown_at_access_width_model, model | 5 | 5.2 | 3.2 |
+| tavis | fault coupling_capacitor_4x, tail | 10 | 6.0 | 3.2 |
+| tavis | fault coupling_capacitor_4x_model, model | 5 | 5.4 | 3.3 |
 | tavis | fault we_register_without_reset, logic | 1 | 0.0 | 0.0 |
-| tavis_slice | tail | 10 | 3.4 | 1.8 |
-| tavis_slice | latch_cap | 1 | 0.2 | 0.2 |
-| tavis_slice_plain | offset_plain | 40 | 3.4 | 1.7 |
-| all | | 346 | 141.8 | |
+| tavis_slice | tail | 10 | 4.7 | 2.4 |
+| tavis_slice | latch_cap, inner_coupling | 2 | 0.2 | 0.2 |
+| tavis_slice_b | tail | 10 | 4.7 | 2.5 |
+| tavis_slice_b | latch_cap, inner_coupling | 2 | 0.3 | 0.3 |
+| tavis_slice_plain | offset_plain | 40 | 6.3 | 3.2 |
+| all | | 359 | 148.8 | |
 
 The sum of the table lies above the `times` figure because several runs share the machine and
-their wall times stretch. A later clean-clone run at commit 78c2116, which changed only the
-documents, the pending wording and the datasheet scripts, gave the same figures in every
-values file, with `make test` in 2378 s and 137 min 27 s of user and 4 min 7 s of system CPU
-time (141.6 min). An earlier clean-clone run at commit 96fa133 ran the model bench at a
-20 ps step with all its decks at once and took 157 min of CPU; the model bench was cut to a
-50 ps step with two runs at a time (doc/model.rst). Earlier clean-clone runs at commits
-18ef9d5, 698f101 and 6125e7c ended the same way for every row that they had.
+their wall times stretch. An earlier clean-clone run at commit fbeaf87, with the 1 um input
+pair, took 143 min of CPU and ended SIGNOFF FAIL on offset_sigma (8.36 mV), which led to the
+1.5 um pair (doc/design_failures.rst, "Offset over its limit on the drawn slice").
 
 A macro run holds about 5 GB (ngspice's expanded listing carries a model of its own for each
 of the 6,400 transistors), so the macro configuration runs four at a time on 24 GB.
