@@ -205,6 +205,7 @@ of the 6,400 transistors), so the macro configuration runs four at a time on 24 
     make logic       # the logic testbench and the reset test in Icarus
     make flow        # the stock OpenROAD flow on tavis_ctrl at the slow and fast corners
     make energy      # energy of a lone read and a lone write by block type at tt
+    make energy_nets SLICES=DIR  # the same with the extracted slices of a read run, net by net, with the lower bound
     make compare     # boosted against plain amplifier, extracted, at ss_cold and tt (doc/compare.rst)
     make compare_macro    # one macro read at ss_cold with the boosted slices and again with plain ones
     make boost_sweep # second-sense sweep of the plate drive, pulse, tail switch and capacitor
