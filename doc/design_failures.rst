@@ -49,6 +49,10 @@ tt, 1.8 V, and the plate sagged about 0.4 V while the tail was pulled down.
   2026-12-25 22:45 UTC, schematic). In the react bench at ss_cold, 1.62 V the boosted tail
   stands lower than the plain one before the second SAE, 0.883 against 0.941 V
   (``signoff sim signoff/tavis.toml react --corner ss_cold --schematic``, 2026-12-25 22:47 UTC).
+- Rerun after the input pair went to 1.5 um, with the lean chain and the 1 um restore PMOS: the
+  react bench of the clean-clone CI run at commit 4c5e906 (extracted, ss_cold) puts the boosted
+  tail at 0.884 V before the second SAE against 0.929 V plain, and its check that the plate is
+  back above 90 % of VDD before SAE falls passed.
 
 Tail dip does not scale with the capacitor
 ------------------------------------------

@@ -5,13 +5,15 @@ XMN1A SN SNB tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3
 XMN1B SN SNB tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ second finger of the SN side for the common centroid
 XMN2A SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ input pair finger, SNB side
 XMN2B SNB SN tail VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ second finger of the SNB side
-XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: offset sigma 8.01 mV over 200 seeds at tt, schematic, against 8.28 for 1/0.3 and 8.41 for 0.42/0.3
+XMP1 SN SNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1/0.15: with the 1 um input pair, offset sigma 8.01 mV over 200 seeds at tt, schematic, against 8.28 for 1/0.3 and 8.41 for 0.42/0.3
 XMP2 SNB SN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMP1
 
 * TAIL AND BOOST
 * One-shot plate drive: the plate falls once c2 rises and is restored when dl falls, while SAE is
 * still high, so it never rises inside precharge onto the floating tail. The chain is sized for
 * the least added energy that keeps 10 % at 80 mV, the boost still adds 87 fJ a sense at tt.
+* The chain figures below are from the schematic sweeps of doc/tail_sweep.rst, run with the
+* earlier 1 um input pair.
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3 um: 2 um dips the tail to -0.153 V at ss 1.98 V, 4 um gives 13.2 against 15.2 % at 80 mV
 XC1 tail boost sky130_fd_pr__cap_mim_m3_1 w=3 l=2  $ 16.2 fF at high capacitance; with a half-width chain 3 x 1.5 um gives 10.7 against 12.0 % at 80 mV for 6 fJ less
 XI1P c1 SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a light SAE
@@ -28,7 +30,7 @@ XI3NA boost c2 n3 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=
 XI3NB n3 dl VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ as XI3NA
 
 * LATCH-NODE PRECHARGE
-XMPC1 SN PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a 12 fF node needs no more
+XMPC1 SN PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, a 17 fF node needs no more
 XMPC2 SNB PCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as XMPC1
 XMEQ SN PCH_N SNB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ equaliser, minimum width
 .ends tavis_sa
