@@ -63,7 +63,8 @@ Pins
      - Read data. Q changes only on a read of its port and holds through writes and idle cycles.
    * - RST_N
      - input
-     - Asynchronous reset of both ports' registers, active low. It clears QA and QB.
+     - Asynchronous reset of both ports' registers, active low. It clears QA and QB. Assert it
+       once after power-up, before the first enabled cycle.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V.
@@ -101,8 +102,10 @@ Timing
 ------
 
 Read access is the time from the rising clock edge at its pin (50 %) to the last Q bit at half
-supply, for the slowest of the reads in the read bench (rows 0 and 7, both polarities, the far
-columns, one row on both ports, and each port alone). The limit is 3.5 ns at every corner.
+supply, with each Q driving a dfxtp_1 D pin (a gate load of the pin's Liberty capacitance) and
+5 fF of wire. A heavier load on Q adds to the access time. The figures are for the slowest of
+the reads in the read bench (rows 0 and 7, both polarities, the far columns, one row on both
+ports, and each port alone). The limit is 3.5 ns at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -257,6 +260,9 @@ slice, the read margin on the cell's schematic and the model error against the m
      - 1.41
      - 3.97
      - 0.63
+
+The checkerboard figures are for cells without mismatch; at fs_hot, writes fail in some cells
+with mismatch.
 
 Sense amplifier, cell and tail
 ------------------------------
@@ -535,5 +541,8 @@ Limits of use
 - Writes of one word on both ports in one cycle leave that word undefined.
 - A read of the word that the other port writes in the same cycle returns undefined data. The
   write still completes.
+- At fs, 1.62 V, 125 C, a write can fail in a cell whose mismatch weakens it. The other bitline
+  of the written column floats during a write and is discharged through the cell, so the node
+  being written low can settle above the trip point of the other inverter.
 - The sense amplifiers have no trim, so the offset figures below are untrimmed.
 - Supply 1.62 to 1.98 V and temperature -40 to 125 C, the range of the corner set.

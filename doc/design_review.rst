@@ -12,7 +12,7 @@ the cases M1 to M4, L1 to L4 and F1 to F4 through them. C1 comes from the compar
 boosted and the plain slice. A third round, by reviewers who had no part in the second cut,
 gave U1 to U14; the third cut of the read path answers U1 to U9, and U10 to U14 (the model's
 block decks, the routed registers, the decks' known-answer tests and the datasheet) stay open
-for the next cut.
+for the next cut. D1 concerns the documents alone.
 Each case names the bench or run that exercises it.
 
 .. list-table::
@@ -214,3 +214,8 @@ Each case names the bench or run that exercises it.
      - medium
      - Ports are made with class and use (VDD power, VSS ground, signals with their direction); Magic writes a LEF for each slice, and the slice configurations list it, so the lef check runs.
      - lef of the three slice configurations
+   * - D1
+     - The documents read as if fs_hot checkerboard writes held in cells with mismatch, and left out the load on Q behind the access time and the reset after power-up.
+     - medium
+     - The datasheet and README state all three.
+     - no bench
