@@ -53,7 +53,7 @@ extracted tavis_slice_b; "schematic" in the table means that the rest of the mac
 | latch-node split at SAE (design aim: six offset sigmas plus the mean, about 60 mV, at most 200 mV) | printed | least 72.9 (tt), 73.4 (ss_cold), 83.0 (ff_hot), 36.4 (sf_cold), 88.1 (fs_hot); largest 150.1 mV | as access_a | under the aim at sf_cold, listed in signoff/pending |
 | bitline split at SAE, largest (design aim at most 350 mV at tt) | printed | 727.6 mV at tt | as access_a | above the aim, listed |
 | freeze, trigger to wordline down and to mux off (design aim 40 ps) | printed | 80.9 and 70.5 ps at tt, 121.6 and 114.9 ps at ss_cold | as access_a | above the aim, listed |
-| energy_a, energy per read, port A alone | at most 4 pJ at tt | 8.887 pJ | as access_a | missed after four recorded attempts, marked out of reach in the locked limits, pending with its lower bound |
+| energy_a, energy per read, port A alone | at most 4 pJ at tt | 8.887 pJ | as access_a | missed after four recorded attempts, which the locked limits list as out of reach; signoff 1.6c reads each of those records as a file name, finds no such file and reports an error, so the row stays open; pending with its lower bound |
 | energy_b, energy per read, port B alone | at most 4 pJ at tt | 8.872 pJ | as access_a | as energy_a |
 | checkerboard, checkerboard on both ports | 0 bit errors, every corner | 0 at all five corners with cells without mismatch; with cell mismatch, writes at fs_hot fail in some cells | as access_a, pattern bench | met |
 | checkerboard_inverse (own row) | 0 bit errors, every corner | 0 at all five corners with cells without mismatch; with cell mismatch, writes at fs_hot fail in some cells | as access_a, pattern_inverse bench | met |
@@ -157,36 +157,48 @@ The CI run took 36 min 35 s of wall time, 2192 s of it for `make test`, on 8 cor
 `times` line gave 134 min 54 s of user and 4 min 4 s of system CPU time for everything it ran,
 139 min in all against the 150 min allowed. The pattern benches take steps of up to 200 ps,
 which cut them by an eighth at tt (7.1 against 6.4 min, same bit errors) to make room for port
-B's slice configuration. Per bench, from the run folders (`scripts/bench_times.py`, printed at
+B's slice configuration.
+
+A later clean-clone run with an empty HOME, at commit 27b1ffa on 2026-12-26, ran the same
+decks: the commits between them change only documents and the locked limits' out-of-reach
+records. It took 56 min 48 s of wall time, 3394 s of it for `make test`, and 210 min 30 s of
+user and 5 min 20 s of system CPU time, 216 min in all, so it missed the 150 min allowed, and
+the CI cost is listed in signoff/pending. Each bench that ran for a minute or more took 1.2 to
+2.5 times its CPU time at 4c5e906 (table below). On the same machine, with nothing else
+running, `signoff sim signoff/tavis.toml read --corner tt` took 4 min 12 s of user time and
+gave this README's tt figures of the read bench to the last digit, where the read bench at
+4c5e906 took 3.1 min a corner on average: the later machine was slower.
+
+Per bench, from the run folders (`scripts/bench_times.py`, printed at
 the end of `make test`): a deck run is one single-threaded ngspice process, so its wall time
 stands for its CPU time; the model and flow benches run two processes at a time and print
 their own CPU time, which is counted. Wall is the span from the first run's start to the last
 run's end.
 
-| configuration | bench | runs | CPU (min) | wall (min) |
-|---|---|---|---|---|
-| tavis | read | 5 | 15.7 | 5.8 |
-| tavis | pattern | 5 | 38.7 | 13.7 |
-| tavis | pattern_inverse | 5 | 36.6 | 12.9 |
-| tavis | traffic | 1 | 8.4 | 8.4 |
-| tavis | offset | 40 | 3.9 | 4.0 |
-| tavis | tail | 10 | 3.2 | 2.3 |
-| tavis | rnm | 100 | 0.9 | 0.4 |
-| tavis | react | 1 | 0.3 | 0.3 |
-| tavis | model | 5 | 5.6 | 1.4 |
-| tavis | logic | 1 | 0.0 | 0.0 |
-| tavis | flow | 1 | 1.1 | 0.9 |
-| tavis | fault cell_pulldown_at_access_width, rnm | 100 | 1.6 | 0.8 |
-| tavis | fault cell_pulldown_at_access_width_model, model | 5 | 5.2 | 3.2 |
-| tavis | fault coupling_capacitor_4x, tail | 10 | 6.0 | 3.2 |
-| tavis | fault coupling_capacitor_4x_model, model | 5 | 5.4 | 3.3 |
-| tavis | fault we_register_without_reset, logic | 1 | 0.0 | 0.0 |
-| tavis_slice | tail | 10 | 4.7 | 2.4 |
-| tavis_slice | latch_cap, inner_coupling | 2 | 0.2 | 0.2 |
-| tavis_slice_b | tail | 10 | 4.7 | 2.5 |
-| tavis_slice_b | latch_cap, inner_coupling | 2 | 0.3 | 0.3 |
-| tavis_slice_plain | offset_plain | 40 | 6.3 | 3.2 |
-| all | | 359 | 148.8 | |
+| configuration | bench | runs | CPU at 4c5e906 (min) | wall at 4c5e906 (min) | CPU at 27b1ffa (min) | wall at 27b1ffa (min) |
+|---|---|---|---|---|---|---|
+| tavis | read | 5 | 15.7 | 5.8 | 25.0 | 9.1 |
+| tavis | pattern | 5 | 38.7 | 13.7 | 58.6 | 21.1 |
+| tavis | pattern_inverse | 5 | 36.6 | 12.9 | 56.8 | 19.9 |
+| tavis | traffic | 1 | 8.4 | 8.4 | 12.5 | 12.5 |
+| tavis | offset | 40 | 3.9 | 4.0 | 4.7 | 4.8 |
+| tavis | tail | 10 | 3.2 | 2.3 | 7.9 | 5.4 |
+| tavis | rnm | 100 | 0.9 | 0.4 | 1.2 | 0.4 |
+| tavis | react | 1 | 0.3 | 0.3 | 0.5 | 0.5 |
+| tavis | model | 5 | 5.6 | 1.4 | 9.2 | 2.1 |
+| tavis | logic | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| tavis | flow | 1 | 1.1 | 0.9 | 1.5 | 1.3 |
+| tavis | fault cell_pulldown_at_access_width, rnm | 100 | 1.6 | 0.8 | 2.1 | 1.1 |
+| tavis | fault cell_pulldown_at_access_width_model, model | 5 | 5.2 | 3.2 | 7.1 | 4.3 |
+| tavis | fault coupling_capacitor_4x, tail | 10 | 6.0 | 3.2 | 11.0 | 5.7 |
+| tavis | fault coupling_capacitor_4x_model, model | 5 | 5.4 | 3.3 | 7.2 | 4.2 |
+| tavis | fault we_register_without_reset, logic | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| tavis_slice | tail | 10 | 4.7 | 2.4 | 8.4 | 4.5 |
+| tavis_slice | latch_cap, inner_coupling | 2 | 0.2 | 0.2 | 0.7 | 0.7 |
+| tavis_slice_b | tail | 10 | 4.7 | 2.5 | 10.3 | 5.5 |
+| tavis_slice_b | latch_cap, inner_coupling | 2 | 0.3 | 0.3 | 0.7 | 0.7 |
+| tavis_slice_plain | offset_plain | 40 | 6.3 | 3.2 | 7.4 | 3.8 |
+| all | | 359 | 148.8 | | 233.0 | |
 
 The sum of the table lies above the `times` figure because several runs share the machine and
 their wall times stretch. An earlier clean-clone run at commit fbeaf87, with the 1 um input
