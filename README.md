@@ -166,8 +166,9 @@ user and 5 min 20 s of system CPU time, 216 min in all, so it missed the 150 min
 the CI cost is listed in signoff/pending. Each bench that ran for a minute or more took 1.2 to
 2.5 times its CPU time at 4c5e906 (table below). On the same machine, with nothing else
 running, `signoff sim signoff/tavis.toml read --corner tt` (extracted slices in the schematic
-macro) took 4 min 12 s of user time and gave this README's tt figures of the read bench to the last digit, where the read bench at
-4c5e906 took 3.1 min a corner on average: the later machine was slower.
+macro) took 4 min 12 s of user time and gave this README's tt figures of the read bench to
+the last digit, where the read bench at 4c5e906 took 3.1 min a corner on average: the later
+machine was slower.
 
 Per bench, from the run folders (`scripts/bench_times.py`, printed at
 the end of `make test`): a deck run is one single-threaded ngspice process, so its wall time
